@@ -1,0 +1,306 @@
+"""Figures of the top bench from its calibration and S-parameter runs."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from arbmeas import logic_current
+from arbmeas.sparams import band_db, read_wrdata
+
+TONE_HZ = 2.45e9
+WINDOW_S = 50e-9
+RESET_CODE = 4
+
+
+class TopError(ValueError):
+    pass
+
+
+# files
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise TopError(f"cannot read {path}: {error}") from error
+    if len(lines) < 2:
+        raise TopError(f"{path} has no data")
+    names = lines[0]
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise TopError(f"{path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise TopError(f"{path}: rows do not match the {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise TopError(f"{path}: non-finite value")
+    if len(data) > 1 and np.any(np.diff(data[:, 0]) <= 0):
+        raise TopError(f"{path}: time not increasing")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    for key in (name, f"v({name})", f"{name}#branch"):
+        if key in table:
+            return table[key]
+    raise TopError(f"no column {name}")
+
+
+def read_scalar(path):
+    """The one number in a file that the deck's echo wrote."""
+    path = Path(path)
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise TopError(f"cannot read {path}: {error}") from error
+    if len(words) != 1:
+        raise TopError(f"{path} should hold one value")
+    try:
+        value = float(words[0])
+    except ValueError as error:
+        raise TopError(f"{path}: {error}") from error
+    if not math.isfinite(value):
+        raise TopError(f"{path}: non-finite value")
+    return value
+
+
+# calibration
+
+def rising_edges(time, signal, threshold):
+    high = signal > threshold
+    return time[1:][high[1:] & ~high[:-1]]
+
+
+def value_at(time, signal, at):
+    if at < time[0] or at > time[-1]:
+        raise TopError(f"{at:g} s is outside the record")
+    return float(np.interp(at, time, signal))
+
+
+def code_at(table, at, vdd):
+    bits = [value_at(table["time"], column(table, f"trim{bit}"), at) > vdd / 2 for bit in range(3)]
+    return bits[0] + 2 * bits[1] + 4 * bits[2]
+
+
+def decisions(table, vdd, clock_period=100e-9):
+    """(code, fails) for every comparator firing, in order.
+
+    The decision is read just before the next clock edge after the firing, which
+    is when the first synchroniser flip-flop samples it.
+    """
+    time = table["time"]
+    fires = rising_edges(time, column(table, "cmp_clk"), vdd / 2)
+    result = []
+    for fire in fires:
+        code = code_at(table, fire, vdd)
+        fails = value_at(time, column(table, "cmp_out"), fire + 0.95 * clock_period) > vdd / 2
+        result.append((code, bool(fails)))
+    return result
+
+
+def longest_run(passes):
+    """(first, last, centre) of the longest run of passing codes, lowest on a tie.
+
+    None when every code passes or none does, as the logic then keeps its code.
+    """
+    if all(passes) or not any(passes):
+        return None
+    best = None
+    start = None
+    for code, passing in enumerate(list(passes) + [False]):
+        if passing and start is None:
+            start = code
+        elif not passing and start is not None:
+            if best is None or code - start > best[1] - best[0] + 1:
+                best = (start, code - 1)
+            start = None
+    first, last = best
+    return first, last, first + (last - first) // 2
+
+
+def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
+    """Amplitude at `frequency` over a whole number of cycles ending at `stop`."""
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 10:
+        raise TopError("window shorter than ten carrier cycles")
+    begin = stop - cycles / frequency
+    if begin < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise TopError(f"window {begin:g} to {stop:g} s is outside the record")
+    inside = (time > begin) & (time < stop)
+    grid = np.concatenate(([begin], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    phasor = values * np.exp(-2j * np.pi * frequency * grid)
+    integral = np.sum((phasor[1:] + phasor[:-1]) * np.diff(grid)) / 2
+    return float(2 * abs(integral) / (stop - begin))
+
+
+def route_gains(logic, rf, vdd):
+    """TX-to-ANT gain while tx_en is high and ANT-to-RX gain at the end, in dB."""
+    time = logic["time"]
+    enable = column(logic, "tx_en") > vdd / 2
+    falls = time[1:][~enable[1:] & enable[:-1]]
+    rises = time[1:][enable[1:] & ~enable[:-1]]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] - rises[0] < 2 * WINDOW_S:
+        raise TopError("tx_en should be high once, for at least 100 ns")
+    rf_time = rf["time"]
+    tx_stop = falls[0] - 1e-9
+    rx_stop = rf_time[-1]
+    if rx_stop - falls[0] < 2 * WINDOW_S:
+        raise TopError("record ends too soon after tx_en falls")
+
+    def gain(output, source, stop):
+        out = tone_amplitude(rf_time, column(rf, output), stop - WINDOW_S, stop)
+        available = tone_amplitude(rf_time, column(rf, source), stop - WINDOW_S, stop) / 2
+        if available <= 0 or out <= 0:
+            raise TopError(f"no tone at {source} or {output}")
+        return 20 * math.log10(out / available)
+
+    return gain("ant", "txs", tx_stop), gain("rx", "ants", rx_stop)
+
+
+def calibration_window(logic, vdd):
+    time = logic["time"]
+    bias = column(logic, "bias_en") > vdd / 2
+    rises = time[1:][bias[1:] & ~bias[:-1]]
+    falls = time[1:][~bias[1:] & bias[:-1]]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise TopError("bias_en should be high exactly once during the calibration")
+    return float(rises[0]), float(falls[0])
+
+
+def average_current(logic, start, stop):
+    """Average supply current in A from the integrated vdd source current."""
+    charge = column(logic, "charge")
+    delta = value_at(logic["time"], charge, stop) - value_at(logic["time"], charge, start)
+    # ngspice counts source current into the positive terminal, so a load reads negative
+    current = -delta / (stop - start)
+    if current <= 0:
+        raise TopError("supply current is not positive")
+    return current
+
+
+def calibration(folder, vdd, netlist, liberty):
+    folder = Path(folder)
+    logic = read_table(folder / "logic.txt")
+    rf = read_table(folder / "rf.txt")
+
+    fired = decisions(logic, vdd)
+    if [code for code, _ in fired] != list(range(8)):
+        raise TopError(f"comparator fired at codes {[code for code, _ in fired]}, not 0 to 7")
+    for code, fails in fired:
+        print(f"code {code} {'fails' if fails else 'passes'}")
+    passes = [not fails for _, fails in fired]
+    run = longest_run(passes)
+    expected = RESET_CODE if run is None else run[2]
+    if run is None:
+        print("no passing run with a failing code, so the logic keeps the reset code")
+    else:
+        print(f"passing run from code {run[0]} to {run[1]}, centre {run[2]}")
+
+    start, stop = calibration_window(logic, vdd)
+    settled = stop + 20e-9
+    applied = code_at(logic, settled, vdd)
+    done = value_at(logic["time"], column(logic, "cal_done"), settled) > vdd / 2
+    error = value_at(logic["time"], column(logic, "cal_err"), settled) > vdd / 2
+    if done == error:
+        raise TopError(f"cal_done {int(done)} and cal_err {int(error)} after the calibration")
+    print(f"logic applied code {applied} with {'cal_done' if done else 'cal_err'}")
+    if applied != expected or done != (run is not None):
+        raise TopError(f"logic applied code {applied}, the decisions give {expected}")
+
+    tx_gain, rx_gain = route_gains(logic, rf, vdd)
+    print(f"route gains at low level: TX to ANT {tx_gain:.3f} dB, ANT to RX {rx_gain:.3f} dB")
+
+    analog = average_current(logic, start, stop)
+    logic_part = logic_current.estimate(netlist, liberty, frequency=10e6, vdd=vdd)
+    print(f"calibration lasts {(stop - start) * 1e6:.2f} us; analog supply current from the "
+          f"transient {analog * 1e6:.2f} uA; logic current from the synthesized netlist "
+          f"{logic_part.total * 1e6:.2f} uA (leakage, clock pins and flip-flop clock energy, "
+          f"other nets at activity 0.1)")
+
+    vth = read_scalar(folder / "vth_calibrate.txt")
+    print(f"probe device threshold in the calibration run {vth * 1e3:.4f} mV")
+    (folder / "chosen_code.txt").write_text(f"{applied}\n")
+
+    figures = {"route_db": min(tx_gain, rx_gain), "cal_idd_ua": (analog + logic_part.total) * 1e6}
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return figures
+
+
+# s-parameters
+
+def sparam_figures(folder, chosen):
+    """Isolation and loss at the chosen code and at the reset code, with the best code."""
+    folder = Path(folder)
+    isolation = {}
+    loss = {}
+    for code in range(8):
+        network = read_wrdata(folder / f"sparam_code{code}.txt")
+        if network.nports != 3:
+            raise TopError(f"sparam_code{code}.txt is not a three-port")
+        isolation[code] = -band_db(network, 2, 1, worst="max")
+        loss[code] = -band_db(network, 3, 1, worst="min")
+        print(f"code {code}: ANT to TX isolation {isolation[code]:.2f} dB, "
+              f"ANT to RX loss {loss[code]:.3f} dB")
+    best = max(range(8), key=lambda code: (isolation[code], -code))
+    near = abs(best - chosen) <= 1
+    print(f"best code {best}; the chosen code {chosen} is {'within' if near else 'not within'} one of it")
+    return {"iso_db": isolation[chosen], "iso_untrimmed_db": isolation[RESET_CODE],
+            "rx_il_db": loss[chosen]}
+
+
+def sparams(folder, chosen):
+    folder = Path(folder)
+    if chosen not in range(8):
+        raise TopError(f"code {chosen} out of range")
+    figures = sparam_figures(folder, chosen)
+
+    first = read_scalar(folder / "vth_calibrate.txt")
+    second = read_scalar(folder / "vth_sparam.txt")
+    print(f"probe device threshold in the S-parameter run {second * 1e3:.4f} mV, "
+          f"{(second - first) * 1e6:.1f} uV from the calibration run")
+    # A different draw moves a small device by millivolts
+    if abs(second - first) > 0.5e-3:
+        raise TopError("the two runs did not see the same mismatch draw")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="step", required=True)
+    first = commands.add_parser("calibration")
+    first.add_argument("folder")
+    first.add_argument("--vdd", type=float, required=True)
+    first.add_argument("--netlist", default=logic_current.NETLIST_DEFAULT)
+    first.add_argument("--liberty")
+    second = commands.add_parser("sparams")
+    second.add_argument("folder")
+    second.add_argument("--code", type=int, required=True)
+    args = parser.parse_args(argv)
+
+    if args.step == "calibration":
+        liberty = args.liberty
+        if liberty is None:
+            if "PDK_ROOT" not in os.environ:
+                raise TopError("PDK_ROOT is not set and no --liberty given")
+            liberty = os.path.join(os.environ["PDK_ROOT"], logic_current.LIBERTY_DEFAULT)
+        return calibration(args.folder, args.vdd, args.netlist, liberty)
+    return sparams(args.folder, args.code)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TopError, logic_current.LogicCurrentError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,200 @@
+#!/bin/bash
+# top bench: the whole IP calibrating with cal_fsm in d_cosim, then S-parameters
+set -euo pipefail
+
+root=$PWD
+run=${SIGNOFF_DIR:?run folder not set}
+header=${SIGNOFF_HEADER:?}
+cells=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+
+python=python3
+if [ -z "${VIRTUAL_ENV:-}" ] && [ -x "$root/.venv/bin/python3" ]; then
+    python=$root/.venv/bin/python3
+fi
+
+check_log() {
+    if grep -E -i -q '^error|simulation\(s\) aborted|timestep too small|no such vector|failed!' "$1"; then
+        grep -E -i '^error|simulation\(s\) aborted|timestep too small|no such vector|failed!' "$1" >&2
+        echo "ngspice reported a failure, see $1" >&2
+        exit 1
+    fi
+}
+
+# logic build
+# Every sample of a corner runs this at once, so the build holds a lock and
+# replaces its outputs only when they are complete.
+mkdir -p build/logic
+(
+    flock 9
+    if [ ! -s build/logic/cal_fsm.vvp ] || [ rtl/cal_fsm.sv -nt build/logic/cal_fsm.vvp ]; then
+        iverilog -g2012 -o build/logic/cal_fsm.vvp.part rtl/cal_fsm.sv
+        mv -f build/logic/cal_fsm.vvp.part build/logic/cal_fsm.vvp
+    fi
+    if [ ! -s build/logic/cal_fsm_synth.v ] || [ rtl/cal_fsm.sv -nt build/logic/cal_fsm_synth.v ] \
+        || [ synth/cal_fsm.ys -nt build/logic/cal_fsm_synth.v ]; then
+        TMPDIR=/tmp yosys -q -l "$run/yosys.log" -c synth/cal_fsm.ys > /dev/null
+    fi
+) 9> build/logic/.lock
+
+# shared analog part
+# Both runs must see the same mismatch draw, so the IP is instantiated first and
+# identically in both decks.
+analog="
+.include $header
+.include $cells
+.include $root/ip/tx_ring.spice
+.include $root/ip/rx_branch.spice
+.include $root/ip/cal_sense.spice
+.include $root/ip/arbringswitch.spice
+
+xip ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk cmp_out vdd 0 arbringswitch
+vdd vdd 0 {vdd}
+"
+probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
+
+# run one, calibration and both routes
+# The tone at tx stops at 4000 ns (9800 carrier cycles) when a second source
+# cancels it, and the tone at ant starts there.
+cat > "$run/calibrate.sp" <<EOF
+* arbringswitch calibrating with cal_fsm, then both routes
+$analog
+* At the project's reltol of 1e-4 the carrier holds the step near 6 ps and this
+* run takes about 12 CPU-minutes, so we loosen it here. The S-parameter run is linear.
+.option reltol=1e-3
+
+* rf ports
+vtone txs1 0 sin(0 0.632 2.45G 0)
+vstop txs txs1 sin(0 -0.632 2.45G 4000n)
+rtx txs tx 50
+vant ants 0 sin(0 0.632 2.45G 4000n)
+rant ants ant 50
+rrx rx 0 50
+
+* bench logic, 150 ps edges through 500 ohm
+vclk clk_drive 0 pulse(0 {vdd} 100n 150p 150p 49.85n 100n)
+rclk clk_drive clk 500
+crst_clk clk 0 2f
+vrst rst_drive 0 pwl(0 0 10n 0 10.15n {vdd} 30n {vdd} 30.15n 0 60n 0 60.15n {vdd})
+rrst rst_drive rst_n 500
+crst rst_n 0 2f
+vstart start_drive 0 pwl(0 0 70n 0 70.15n {vdd} 370n {vdd} 370.15n 0)
+rstart start_drive cal_start 500
+cstart cal_start 0 2f
+vtxen en_drive 0 pwl(0 0 3850n 0 3850.15n {vdd} 4000n {vdd} 4000.15n 0)
+ren en_drive tx_en 500
+ccmp cmp_out 0 2f
+
+* cal_fsm
+* The reset pulse starts high because d_cosim's inputs start low without an
+* event, which would leave the flip-flops unknown.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=120p t_fall=120p
+.model fsm d_cosim simulation="ivlng" sim_args=["$root/build/logic/cal_fsm.vvp"]
+ain [clk rst_n cal_start tx_en cmp_out] [d_clk d_rst_n d_start d_tx_en d_cmp] to_logic
+afsm [d_clk d_rst_n d_start d_tx_en d_cmp] [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_done d_err] fsm
+aout [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_done d_err] [o_trim2 o_trim1 o_trim0 o_bias o_cmp_clk o_done o_err] from_logic
+
+* cell outputs, about 2 kohm for a _1 flip-flop
+rtrim2 o_trim2 trim2 2k
+rtrim1 o_trim1 trim1 2k
+rtrim0 o_trim0 trim0 2k
+rbias o_bias bias_en 2k
+rcmpclk o_cmp_clk cmp_clk 2k
+rdone o_done cal_done 2k
+rerr o_err cal_err 2k
+cdone cal_done 0 5f
+cerr cal_err 0 5f
+
+.control
+set num_threads=1
+save v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(cmp_out) v(cal_done) v(cal_err) v(tx_en)
+save v(ant) v(rx) v(txs) v(ants) i(vdd) $probe
+tran 1n 4150n 0 24p
+let vth_probe = $probe
+let last_point = length(vth_probe) - 1
+let vth_end = vth_probe[\$&last_point]
+echo "\$&vth_end" > vth_calibrate.txt
+
+* rf windows, from 3900 ns to the end
+let first = floor(length(time)*mean(time lt 3900n) + 0.5)
+let last = length(time) - 1
+let t_rf = time[\$&first,\$&last]
+let ant_rf = v(ant)[\$&first,\$&last]
+let rx_rf = v(rx)[\$&first,\$&last]
+let txs_rf = v(txs)[\$&first,\$&last]
+let ants_rf = v(ants)[\$&first,\$&last]
+let charge = integ(i(vdd))
+
+set wr_singlescale
+set wr_vecnames
+linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
+wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
+setplot new
+let time = tran1.t_rf
+let ant = tran1.ant_rf
+let rx = tran1.rx_rf
+let txs = tran1.txs_rf
+let ants = tran1.ants_rf
+setscale time
+wrdata rf.txt ant rx txs ants
+.endc
+.end
+EOF
+
+
+cd "$run"
+rm -f logic.txt rf.txt vth_calibrate.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
+ngspice -b calibrate.sp > calibrate.log 2>&1 || { echo "ngspice failed on calibrate.sp" >&2; exit 1; }
+check_log calibrate.log
+cd "$root"
+"$python" -m arbmeas.top calibration "$run" --vdd "$vdd"
+code=$(cat "$run/chosen_code.txt")
+
+# run two, S-parameters in receive mode at every code
+cat > "$run/sparam.sp" <<EOF
+* arbringswitch receive-mode S-parameters at every trim code
+$analog
+vant ant 0 dc 0 ac 1 portnum 1 z0 50
+vtx tx 0 dc 0 ac 0 portnum 2 z0 50
+vrx rx 0 dc 0 ac 0 portnum 3 z0 50
+
+vtxen en_drive 0 0
+ren en_drive tx_en 500
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 2k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 2k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trim2 2k
+rbias bias_en 0 2k
+rcmpclk cmp_clk 0 2k
+ccmp cmp_out 0 2f
+
+.control
+set num_threads=1
+* no save line, since ngspice drops the S vectors of an sp run when nodes are filtered
+set wr_singlescale
+set wr_vecnames
+op
+let vth_op = $probe
+echo "\$&vth_op" > vth_sparam.txt
+foreach code 0 1 2 3 4 5 6 7
+  let bit0 = $vdd*(\$code - 2*floor(\$code/2))
+  let bit1 = $vdd*(floor(\$code/2) - 2*floor(\$code/4))
+  let bit2 = $vdd*floor(\$code/4)
+  alter vtrim0 dc = \$&bit0
+  alter vtrim1 dc = \$&bit1
+  alter vtrim2 dc = \$&bit2
+  sp lin 21 2.4G 2.5G
+  wrdata sparam_code\$code.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+end
+.endc
+.end
+EOF
+
+cd "$run"
+ngspice -b sparam.sp > sparam.log 2>&1 || { echo "ngspice failed on sparam.sp" >&2; exit 1; }
+check_log sparam.log
+cd "$root"
+"$python" -m arbmeas.top sparams "$run" --code "$code"

@@ -1,0 +1,19 @@
+* calibration sense: bias, detector pair and comparator
+
+.subckt cal_sense rx tx bias_en cmp_clk cmp_out vdd vss
+
+xbias bias_en nbias pbias vgate vcm vdd vss bias
+xdet rx tx vgate nbias az sense ref vdd vss env_det
+xcmp sense ref cmp_clk bias_en pbias vcm az cmp_out vdd vss comparator
+
+* wire loads between blocks (estimates)
+* sense and ref run side by side to the comparator, so they get equal loads.
+cnbias nbias vss 5f
+cpbias pbias vss 3f
+cvgate vgate vss 5f
+cvcm vcm vss 2f
+caz az vss 5f
+csense sense vss 3f
+cref ref vss 3f
+
+.ends cal_sense

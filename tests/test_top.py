@@ -1,0 +1,262 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from arbmeas import top
+from arbmeas.top import TopError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+F = 2.45e9
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def logic_record(path, fails, applied, done=True, current=30e-6):
+    """A calibration as the deck writes it, 1 ns grid, codes from 1100 ns."""
+    time = np.arange(0, 4150e-9 + 0.5e-9, 1e-9)
+    code = np.full(len(time), 4)
+    cmp_clk = np.zeros(len(time))
+    cmp_out = np.zeros(len(time))
+    for index, fail in enumerate(fails):
+        start = 1100e-9 + 300e-9 * index
+        code[(time >= start) & (time < start + 300e-9)] = index
+        cmp_clk[(time >= start + 200e-9) & (time < start + 300e-9)] = VDD
+        cmp_out[time >= start + 203e-9] = VDD if fail else 0.0
+    code[time >= 3800e-9] = applied
+    bias = np.where((time >= 300e-9) & (time < 3800e-9), VDD, 0.0)
+    flag = np.where(time >= 3800e-9, VDD, 0.0)
+    zero = np.zeros(len(time))
+    tx_en = np.where((time >= 3850e-9) & (time < 4000e-9), VDD, 0.0)
+    columns = [time] + [VDD * ((code >> bit) & 1) for bit in range(3)]
+    columns += [bias, cmp_clk, cmp_out, flag if done else zero, zero if done else flag, tx_en,
+                -current * time]
+    names = ["time", "v(trim0)", "v(trim1)", "v(trim2)", "v(bias_en)", "v(cmp_clk)",
+             "v(cmp_out)", "v(cal_done)", "v(cal_err)", "v(tx_en)", "charge"]
+    write_table(path, names, columns)
+
+
+def rf_record(path, tx_out, rx_out):
+    """Tone at tx until 4000 ns, then at ant; uneven steps as a transient gives."""
+    rng = np.random.default_rng(1)
+    steps = rng.uniform(15e-12, 25e-12, 14000)
+    time = 3900e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 4150e-9]
+    carrier = np.sin(2 * np.pi * F * time)
+    before = time < 4000e-9
+    ant = np.where(before, tx_out * carrier, 0.001 * carrier)
+    rx = np.where(before, 0.01 * carrier, rx_out * carrier)
+    txs = np.where(before, 0.632 * carrier, 0.0)
+    ants = np.where(before, 0.0, 0.632 * carrier)
+    write_table(path, ["time", "ant", "rx", "txs", "ants"], [time, ant, rx, txs, ants])
+
+
+def scalar(path, value):
+    Path(path).write_text(f"{value:.6g}\n")
+
+
+def sparam_file(path, iso_db, loss_db, slope_db=0.0):
+    """Three-port file with |S21| = -iso and |S31| = -loss at 2.4 GHz, moving by slope to 2.5 GHz."""
+    frequency = np.linspace(2.4e9, 2.5e9, 5)
+    ramp = np.linspace(0, 1, 5) * slope_db
+    s21 = 10 ** ((-iso_db + ramp) / 20) * np.exp(0.3j)
+    s31 = 10 ** ((-loss_db - ramp) / 20) * np.exp(-0.2j)
+    s = {"s_2_1": s21, "s_1_2": s21, "s_3_1": s31, "s_1_3": s31}
+    names = ["frequency"]
+    columns = [frequency]
+    for i in range(1, 4):
+        for j in range(1, 4):
+            value = s.get(f"s_{i}_{j}", np.full(5, 0.05 + 0.01j))
+            names += [f"s_{i}_{j}", f"s_{i}_{j}"]
+            columns += [value.real, value.imag]
+    write_table(path, names, columns)
+
+
+def gain_db(amplitude):
+    return 20 * math.log10(2 * amplitude / 0.632)
+
+
+# longest run
+
+@pytest.mark.parametrize("passes, expected", [
+    ([0, 0, 1, 1, 1, 0, 0, 0], (2, 4, 3)),
+    ([0, 0, 1, 1, 1, 1, 0, 0], (2, 5, 3)),
+    ([1, 1, 1, 0, 0, 0, 0, 0], (0, 2, 1)),
+    ([0, 0, 0, 0, 0, 1, 1, 1], (5, 7, 6)),
+    ([0, 1, 1, 1, 0, 1, 1, 1], (1, 3, 2)),
+    ([1, 0, 1, 1, 1, 0, 0, 0], (2, 4, 3)),
+    ([1, 1, 1, 0, 1, 0, 0, 0], (0, 2, 1)),
+])
+def test_longest_run(passes, expected):
+    assert top.longest_run([bool(value) for value in passes]) == expected
+
+
+def test_all_or_none_pass():
+    assert top.longest_run([True] * 8) is None
+    assert top.longest_run([False] * 8) is None
+
+
+# tone and routes
+
+def test_tone_amplitude():
+    rng = np.random.default_rng(2)
+    time = np.cumsum(rng.uniform(10e-12, 30e-12, 6000))
+    signal = 0.3 * np.sin(2 * np.pi * F * time + 0.7) + 0.2 + 0.05 * np.sin(2 * np.pi * 0.8e9 * time)
+    amplitude = top.tone_amplitude(time, signal, time[-1] - 50e-9, time[-1])
+    assert amplitude == pytest.approx(0.3, rel=0.01)
+
+
+def test_tone_window_outside_record():
+    time = np.linspace(0, 100e-9, 5000)
+    with pytest.raises(TopError):
+        top.tone_amplitude(time, np.sin(2 * np.pi * F * time), 80e-9, 120e-9)
+
+
+@pytest.mark.parametrize("tx_out, rx_out", [(0.25, 0.22), (0.22, 0.25)])
+def test_route_gains_both_orders(tmp_path, tx_out, rx_out):
+    logic_record(tmp_path / "logic.txt", [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    rf_record(tmp_path / "rf.txt", tx_out, rx_out)
+    logic = top.read_table(tmp_path / "logic.txt")
+    rf = top.read_table(tmp_path / "rf.txt")
+    tx_gain, rx_gain = top.route_gains(logic, rf, VDD)
+    assert tx_gain == pytest.approx(gain_db(tx_out), abs=0.02)
+    assert rx_gain == pytest.approx(gain_db(rx_out), abs=0.02)
+
+
+# calibration run
+
+def calibration_folder(folder, fails, applied, done=True, tx_out=0.26, rx_out=0.24):
+    logic_record(folder / "logic.txt", fails, applied, done)
+    rf_record(folder / "rf.txt", tx_out, rx_out)
+    scalar(folder / "vth_calibrate.txt", 0.45)
+
+
+def test_calibration_known_answer(tmp_path, capsys):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 3)
+    figures = top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    logic_ua = (10e-9 + 0.5972e-6 + 13.79e-9) / 1.8 * 1e6
+    assert figures["cal_idd_ua"] == pytest.approx(30 + logic_ua, rel=1e-3)
+    assert figures["route_db"] == pytest.approx(gain_db(0.24), abs=0.02)
+    assert (tmp_path / "chosen_code.txt").read_text().strip() == "3"
+    out = capsys.readouterr().out
+    assert "code 0 fails" in out and "code 2 passes" in out
+    assert "from code 2 to 5, centre 3" in out
+    printed = [line for line in out.splitlines() if " = " in line]
+    assert [line.split(" = ")[0] for line in printed] == ["route_db", "cal_idd_ua"]
+
+
+def test_calibration_error_keeps_reset_code(tmp_path):
+    calibration_folder(tmp_path, [0] * 8, 4, done=False)
+    top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    assert (tmp_path / "chosen_code.txt").read_text().strip() == "4"
+
+
+def test_calibration_wrong_code_fails(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 4)
+    with pytest.raises(TopError):
+        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+
+
+def test_decision_read_after_firing(tmp_path):
+    fails = [1, 0, 1, 0, 0, 1, 1, 0]
+    logic_record(tmp_path / "logic.txt", fails, 3)
+    result = top.decisions(top.read_table(tmp_path / "logic.txt"), VDD)
+    assert result == [(code, bool(fail)) for code, fail in enumerate(fails)]
+
+
+def test_average_current(tmp_path):
+    logic_record(tmp_path / "logic.txt", [1] * 8, 4, done=False, current=42e-6)
+    logic = top.read_table(tmp_path / "logic.txt")
+    assert top.average_current(logic, 300e-9, 3800e-9) == pytest.approx(42e-6, rel=1e-6)
+    logic["charge"] = -logic["charge"]
+    with pytest.raises(TopError):
+        top.average_current(logic, 300e-9, 3800e-9)
+
+
+# missing and garbled inputs
+
+def test_missing_files(tmp_path):
+    with pytest.raises(TopError):
+        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    with pytest.raises((TopError, OSError, ValueError)):
+        top.sparams(tmp_path, 3)
+
+
+def test_garbled_table(tmp_path):
+    path = tmp_path / "logic.txt"
+    path.write_text("time v(trim0)\n0 1\n1e-9 abc\n")
+    with pytest.raises(TopError):
+        top.read_table(path)
+    path.write_text("time v(trim0)\n0 1\n1e-9\n")
+    with pytest.raises(TopError):
+        top.read_table(path)
+    path.write_text("")
+    with pytest.raises(TopError):
+        top.read_table(path)
+
+
+def test_no_firing_fails(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 3)
+    text = (tmp_path / "logic.txt").read_text().splitlines()
+    names = text[0].split()
+    index = names.index("v(cmp_clk)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[index] = "0"
+    (tmp_path / "logic.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(TopError):
+        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+
+
+# s-parameter run
+
+def sparam_folder(folder, slope_db=0.0):
+    for code in range(8):
+        iso = 30 - 3 * abs(code - 5)
+        sparam_file(folder / f"sparam_code{code}.txt", iso, 2.0 + 0.1 * code, slope_db)
+    scalar(folder / "vth_calibrate.txt", 0.45)
+    scalar(folder / "vth_sparam.txt", 0.45)
+
+
+@pytest.mark.parametrize("slope_db", [1.0, -1.0])
+def test_sparams_known_answer(tmp_path, capsys, slope_db):
+    sparam_folder(tmp_path, slope_db)
+    figures = top.sparams(tmp_path, 3)
+    # the worse band edge is 1 dB off the 2.4 GHz value whichever way it slopes
+    worse = 1.0 if slope_db > 0 else 0.0
+    assert figures["iso_db"] == pytest.approx(24 - worse, abs=1e-6)
+    assert figures["iso_untrimmed_db"] == pytest.approx(27 - worse, abs=1e-6)
+    assert figures["rx_il_db"] == pytest.approx(2.3 + worse, abs=1e-6)
+    out = capsys.readouterr().out
+    assert "best code 5; the chosen code 3 is not within one of it" in out
+
+
+def test_sparams_other_draw_fails(tmp_path):
+    sparam_folder(tmp_path)
+    scalar(tmp_path / "vth_sparam.txt", 0.452)
+    with pytest.raises(TopError):
+        top.sparams(tmp_path, 4)
+
+
+def test_garbled_threshold_fails(tmp_path):
+    sparam_folder(tmp_path)
+    (tmp_path / "vth_sparam.txt").write_text("0.45 0.46\n")
+    with pytest.raises(TopError):
+        top.sparams(tmp_path, 4)
+    (tmp_path / "vth_sparam.txt").write_text("nan\n")
+    with pytest.raises(TopError):
+        top.sparams(tmp_path, 4)
+
+
+def test_sparams_missing_code_fails(tmp_path):
+    sparam_folder(tmp_path)
+    (tmp_path / "sparam_code6.txt").unlink()
+    with pytest.raises((TopError, OSError, ValueError)):
+        top.sparams(tmp_path, 4)
