@@ -140,7 +140,7 @@ def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
     return float(2 * abs(integral) / (stop - begin))
 
 
-def route_gains(logic, rf, vdd):
+def route_gains(logic, rf, vdd, frequency=TONE_HZ):
     """TX-to-ANT gain while tx_en is high and ANT-to-RX gain at the end, in dB."""
     time = logic["time"]
     enable = column(logic, "tx_en") > vdd / 2
@@ -155,8 +155,8 @@ def route_gains(logic, rf, vdd):
         raise TopError("record ends too soon after tx_en falls")
 
     def gain(output, source, stop):
-        out = tone_amplitude(rf_time, column(rf, output), stop - WINDOW_S, stop)
-        available = tone_amplitude(rf_time, column(rf, source), stop - WINDOW_S, stop) / 2
+        out = tone_amplitude(rf_time, column(rf, output), stop - WINDOW_S, stop, frequency)
+        available = tone_amplitude(rf_time, column(rf, source), stop - WINDOW_S, stop, frequency) / 2
         if available <= 0 or out <= 0:
             raise TopError(f"no tone at {source} or {output}")
         return 20 * math.log10(out / available)
@@ -185,7 +185,7 @@ def average_current(logic, start, stop):
     return current
 
 
-def calibration(folder, vdd, netlist, liberty):
+def calibration(folder, vdd, netlist, liberty, tone=TONE_HZ):
     folder = Path(folder)
     logic = read_table(folder / "logic.txt")
     rf = read_table(folder / "rf.txt")
@@ -214,7 +214,7 @@ def calibration(folder, vdd, netlist, liberty):
     if applied != expected or done != (run is not None):
         raise TopError(f"logic applied code {applied}, the decisions give {expected}")
 
-    tx_gain, rx_gain = route_gains(logic, rf, vdd)
+    tx_gain, rx_gain = route_gains(logic, rf, vdd, tone)
     print(f"route gains at low level: TX to ANT {tx_gain:.3f} dB, ANT to RX {rx_gain:.3f} dB")
 
     analog = average_current(logic, start, stop)
@@ -283,6 +283,7 @@ def main(argv=None):
     first.add_argument("--vdd", type=float, required=True)
     first.add_argument("--netlist", default=logic_current.NETLIST_DEFAULT)
     first.add_argument("--liberty")
+    first.add_argument("--tone", type=float, default=TONE_HZ, help="tone frequency in Hz")
     second = commands.add_parser("sparams")
     second.add_argument("folder")
     second.add_argument("--code", type=int, required=True)
@@ -294,7 +295,7 @@ def main(argv=None):
             if "PDK_ROOT" not in os.environ:
                 raise TopError("PDK_ROOT is not set and no --liberty given")
             liberty = os.path.join(os.environ["PDK_ROOT"], logic_current.LIBERTY_DEFAULT)
-        return calibration(args.folder, args.vdd, args.netlist, liberty)
+        return calibration(args.folder, args.vdd, args.netlist, liberty, args.tone)
     return sparams(args.folder, args.code)
 
 

@@ -5,8 +5,8 @@
 .include ../ip/comparator.spice
 .include ../ip/cal_sense.spice
 
-* The search sets both parameters. Calibration is supported down to a -3 dBm tone, which
-* covers a PA that comes out 3 dB low, and the trip is searched at 0 dBm and at -3 dBm.
+* The search sets both parameters. The lowest tone that calibration is meant to take is
+* -3 dBm (a PA that comes out 3 dB low), so the trip is searched at 0 dBm and at -3 dBm.
 .param tone_dbm = 0
 .param trial_db = 0
 * open-circuit amplitudes behind 50 ohm, 0.632 V for 0 dBm
@@ -27,8 +27,10 @@ rleak leak rx 50
 rlna rx 0 50
 
 * logic inputs through the driving cell's output resistance
-* cmp_clk is high for the first 100 ns (auto-zero), low for 200 ns, and fires at 300 ns.
-vclk clk_src 0 pulse({vdd} 0 100n 150p 150p 200n 1u)
+* The run starts in auto-zero with cmp_clk high. The calibration holds it high for 100 ns,
+* but the operating point already is the auto-zero state, so 30 ns is kept here to let the
+* tone settle. cmp_clk then stays low for 200 ns and fires at 230 ns, as in a calibration.
+vclk clk_src 0 pulse({vdd} 0 30n 150p 150p 200n 1u)
 rclk clk_src cmp_clk 1k
 ven en_src 0 {vdd}
 ren en_src bias_en 1k
@@ -44,9 +46,9 @@ save v(cmp_out) v(vdd) v(xcal.sense)
 * Search state lives in shell variables, because every tran opens a new plot.
 * nominal trip, tx tone over rx leakage
 let nominal_db = 22
-* searched from nominal - 6 to nominal + 6 dB in 8 halvings (0.05 dB)
-let span_db = 6
-let steps = 8
+* searched from nominal - 4 to nominal + 4 dB in 7 halvings (0.06 dB)
+let span_db = 4
+let steps = 7
 let worst_db = 0
 set valid = 1
 
@@ -62,33 +64,28 @@ foreach tone 0 -3
     set trial = "$&trial"
     alterparam trial_db = $trial
     reset
-    tran 20p 306n
+    tran 25p 236n
 
-    * decision, checked
-    let decision = -1
-    let supply = -1
-    meas tran decision find v(cmp_out) at=305n
-    meas tran supply find v(vdd) at=305n
-    let level = 0.5
-    if supply > 0
-      let level = decision/supply
-    end
+    * decision, checked: the run must reach its last point and cmp_out a logic level
+    let last = length(time) - 1
+    let finish = time[last]
+    let level = v(cmp_out)[last]/v(vdd)[last]
+    set finish = "$&finish"
     set level = "$&level"
-    if decision < 0
-      set valid = 0
-      echo "error: cmp_out not read at rejection $trial dB"
-    end
 
-    * detector swing, auto-zero against decision
-    let sense_az = -1
-    let sense_on = -1
-    meas tran sense_az avg v(xcal.sense) from=90n to=99n
-    meas tran sense_on avg v(xcal.sense) from=290n to=299n
+    * detector swing, end of auto-zero against the decision, on a 25 ps grid
+    linearize v(xcal.sense)
+    let sense_az = mean(v(xcal.sense)[800,1160])
+    let sense_on = mean(v(xcal.sense)[8800,9160])
     let swing_mv = 1000*(sense_on - sense_az)
     set swing = "$&swing_mv"
 
     destroy all
     setplot const
+    if $finish < 235.9e-9
+      set valid = 0
+      echo "error: transient stopped short at rejection $trial dB"
+    end
     let level = $level
     if level > 0.2
       if level < 0.8
@@ -122,7 +119,6 @@ foreach tone 0 -3
   end
 end
 
-rusage cputime
 if $valid eq 1
   echo "error_db = $&worst_db"
 end

@@ -7,11 +7,11 @@ XMenp enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMenn enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cenb enb vss 1f
 
-* reference branch, about 5 uA at 1.8 V
+* reference branch, about 4.5 uA at 1.8 V
 * The switch is wide so that its drop stays a few mV against the 1.2 V across the string.
 XMswitch top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ctop top vss 2f
-* 160k, 20k and 54k put vcm near 1.0 V and vgate near 0.9 V, both riding on the diode
+* 160k, 20k and 54k put vcm near 1.07 V and vgate near 0.98 V, both riding on the diode
 XRtop top vcm vss sky130_fd_pr__res_high_po w=0.35 l=160
 XRmid vcm vgate vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRlow vgate nbias vss sky130_fd_pr__res_high_po w=0.35 l=54
@@ -27,12 +27,13 @@ XMnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMpoff pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decoupling
-* vgate is the quiet node that the detector gates are shorted to during auto-zero,
-* so it takes 2 pF, about 30 ohm at 2.45 GHz.
+* vgate feeds both detector gates through 50k, so 2 pF keeps what either gate leaks
+* into it well below the other one's signal.
 XCvgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* nbias and pbias take only 55 fF each, since more would stretch the start-up past 200 ns
+XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads (estimates)
 Cnbias nbias vss 5f

@@ -4,7 +4,7 @@
 
 xbias bias_en nbias pbias vgate vcm vdd vss bias
 xdet rx tx vgate nbias az sense ref vdd vss env_det
-xcmp sense ref cmp_clk bias_en pbias vcm az cmp_out vdd vss comparator
+xcmp sense ref cmp_clk bias_en pbias nbias vcm az cmp_out vdd vss comparator
 
 * wire loads between blocks (estimates)
 * sense and ref run side by side to the comparator, so they get equal loads.

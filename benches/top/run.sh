@@ -8,6 +8,10 @@ header=${SIGNOFF_HEADER:?}
 cells=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 
+# The calibration tone is specified at 2.45 GHz within 5 MHz. TOP_TONE_HZ moves it
+# for the run at the tolerance limit, made outside CI.
+tone=${TOP_TONE_HZ:-2.45e9}
+
 python=python3
 if [ -z "${VIRTUAL_ENV:-}" ] && [ -x "$root/.venv/bin/python3" ]; then
     python=$root/.venv/bin/python3
@@ -59,22 +63,24 @@ probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
 cat > "$run/calibrate.sp" <<EOF
 * arbringswitch calibrating with cal_fsm, then both routes
 $analog
-* At the project's reltol of 1e-4 the carrier holds the step near 6 ps and this
-* run takes about 12 CPU-minutes, so we loosen it here. The S-parameter run is linear.
+* At the project's reltol of 1e-4 the carrier holds the step near 6 ps and this run
+* takes about 20 CPU-minutes, so we loosen it here. On one tt mismatch sample both
+* gave the same decisions, route gains within 0.02 dB and the same current.
+* The S-parameter run is linear and keeps the project's setting.
 .option reltol=1e-3
 
 * rf ports
-vtone txs1 0 sin(0 0.632 2.45G 0)
-vstop txs txs1 sin(0 -0.632 2.45G 4000n)
+vtone txs1 0 sin(0 0.632 $tone 0)
+vstop txs txs1 sin(0 -0.632 $tone 4000n)
 rtx txs tx 50
-vant ants 0 sin(0 0.632 2.45G 4000n)
+vant ants 0 sin(0 0.632 $tone 4000n)
 rant ants ant 50
 rrx rx 0 50
 
 * bench logic, 150 ps edges through 500 ohm
 vclk clk_drive 0 pulse(0 {vdd} 100n 150p 150p 49.85n 100n)
 rclk clk_drive clk 500
-crst_clk clk 0 2f
+cclk clk 0 2f
 vrst rst_drive 0 pwl(0 0 10n 0 10.15n {vdd} 30n {vdd} 30.15n 0 60n 0 60.15n {vdd})
 rrst rst_drive rst_n 500
 crst rst_n 0 2f
@@ -142,13 +148,12 @@ wrdata rf.txt ant rx txs ants
 .end
 EOF
 
-
 cd "$run"
 rm -f logic.txt rf.txt vth_calibrate.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
 ngspice -b calibrate.sp > calibrate.log 2>&1 || { echo "ngspice failed on calibrate.sp" >&2; exit 1; }
 check_log calibrate.log
 cd "$root"
-"$python" -m arbmeas.top calibration "$run" --vdd "$vdd"
+"$python" -m arbmeas.top calibration "$run" --vdd "$vdd" --tone "$tone"
 code=$(cat "$run/chosen_code.txt")
 
 # run two, S-parameters in receive mode at every code
@@ -187,7 +192,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vtrim1 dc = \$&bit1
   alter vtrim2 dc = \$&bit2
   sp lin 21 2.4G 2.5G
-  wrdata sparam_code\$code.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+  wrdata sparam_code{\$code}.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 end
 .endc
 .end

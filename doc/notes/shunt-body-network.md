@@ -2,7 +2,7 @@
 
 ## What we saw
 
-The first cut wrote each ring shunt as one `sky130_fd_pr__nfet_01v8` line with `w=400 nf=40`, and rx shunt 1 as `w=800 nf=80`. In receive mode at tt, a scratch copy of the sparam_rx deck gave a best-code isolation of 22.9 dB and a receive loss of 2.85 dB, 0.5 dB worse than the plan's budget. An AC run on the core alone showed 0.61 mS of conductance on an off ring node at code 0, and 1.1 mS at r1. That is more than the tank coils themselves lose.
+The first cut wrote each ring shunt as one `sky130_fd_pr__nfet_01v8` line with `w=400 nf=40`, and rx shunt 1 as `w=800 nf=80`. In receive mode at tt, a scratch copy of the sparam_rx deck gave a best-code isolation of 22.9 dB and a receive loss of 2.85 dB, 0.5 dB worse than the budget. An AC run on the core alone showed 0.61 mS of conductance on an off ring node at code 0, and 1.1 mS at r1. That is more than the tank coils themselves lose.
 
 ## Cause
 
