@@ -39,8 +39,11 @@ Serious findings
      - serious
      - Trip at a TX-to-RX rejection of about 22 dB. With the trip moved 1.5 dB either way, the
        passing run keeps a failing code on each side and its centre gives at least 23 dB.
-     - top prints each code's decision, the run's edges and the chosen code at every corner, and
-       the best code of its own eight-code S-parameter sweep beside it (the sparam_rx sweep)
+     - top prints each code's decision, the run's edges, the chosen code and the best code of its
+       own eight-code S-parameter sweep at every corner. In the runs of 2026-12-22 the chosen code
+       was the best one at ss_cold and ss_hot, but at ff_hot the run was cut by code 7 and code 5
+       was applied where 7 is best. The trim range is too narrow (doc/notes/trim-range-corners.md),
+       so R3 is still open at ff_hot and rx_iso is listed in signoff/pending.
    * - R4
      - Calibration started on reset release. With no tone, a weak tone or tx_en = 1 every code
        passed and code 3 was applied with cal_done, giving 17.9 to 18.9 dB at the hot corners.
@@ -56,15 +59,18 @@ Serious findings
      - serious
      - A reference detector identical to the sense one, with equal sinks, fed from a MIM divider at
        tx. The trip becomes a capacitor ratio.
-     - threshold with mismatch off at ss_cold and ff_hot within 0.3 dB of tt, to be run once outside
-       CI with the corner work. Not run yet, listed in signoff/pending.
+     - threshold with mismatch off, run once outside CI (signoff sim threshold --samples 0 at each
+       corner, 2026-12-22): -0.03 dB at tt, -0.16 dB at ss_cold and -0.03 dB at ff_hot, the worse of
+       the 0 dBm and -3 dBm tones, so within 0.3 dB of tt. The search steps by 0.06 dB.
    * - R6
      - At the deeper trip, 1.5 dB moves the detector output by under 2 mV, and the worst of 30
        samples lies 2.3 to 3.1 sigma out, so a loose offset budget misses the window.
      - serious
      - Total offset sigma under 0.6 mV, from a large detector pair and a comparator that fires
        once per code.
-     - cal_threshold row, 30 samples
+     - cal_threshold row, 30 samples, still missed (listed in signoff/pending). The whole-IP run
+       under mismatch fails worse than the threshold bench predicts
+       (doc/notes/calibration-under-mismatch.md).
    * - R7
      - CPU time. A count of 68 top runs did not hold, since signoff runs sampled rows at tt only
        (20 top runs).
@@ -147,4 +153,5 @@ Second reading of the plan
        leaves 19.6 dB at 2.4 GHz.
      - The calibration tone is 2.45 GHz with a stated tolerance (README port table), and the top
        bench uses it.
-     - top (2.45 GHz tone); the run at the tolerance limit is listed below the table of results
+     - top (2.45 GHz tone). At the tolerance limit, 2.455 GHz, the top bench at tt gave the same
+       decisions and applied code 3 (TOP_TONE_HZ=2.455e9, signoff sim top --samples 0, 2026-12-22)

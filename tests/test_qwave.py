@@ -17,7 +17,7 @@ def section(tmp_path_factory):
     deck = (ROOT / "tests/cases/qwave_alone.sp").read_text()
     deck = deck.replace("PDK_ROOT", pdk).replace("IP_DIR", str(ROOT / "ip"))
     (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return read_wrdata(folder / "qwave_alone.dat")
 

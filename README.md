@@ -61,7 +61,7 @@ A calibration takes 3.5 us: eight cycles of bias start-up, then three cycles a c
 
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. All figures are from RESULTS_RUN.
+Every figure below comes from the schematic: transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. The figures come from `signoff sim signoff/arbringswitch.toml BENCH --corner CORNER` runs of each bench at each corner on 2026-12-22, on the circuits of this commit (the 16 and 30 mismatch samples at tt from `signoff sim` without `--samples 0`). The `signoff run` of `.ci/run` repeats them with the same seeds.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Every figure below comes from the schematic: transistors with junction areas and
 | tx_iso | sparam_tx.iso_db | at least 25 dB | 42.85 | 42.59 | 38.53 | 41.13 | met |
 | rx_il | top.rx_il_db | at most 3.0 dB | 2.627 | 3.076 | 3.168 | 2.693 | missed at ss_cold, ss_hot (pending) |
 | rx_iso | top.iso_db | at least 20 dB | 23.28 | 25.15 | 23.76 | 19.88 | missed at ff_hot (pending) |
-| rx_iso_mismatch | top.iso_db, 16 samples at tt | at least 20 dB | MISMATCH_RESULT | | | | MISMATCH_STATUS |
+| rx_iso_mismatch | top.iso_db, 16 samples at tt | at least 20 dB | 14.15 to 23.34 | | | | missed in 2 of 16 samples (pending) |
 | rx_iso_untrimmed | top.iso_untrimmed_db | printed | 23.33 | 14.29 | 13.55 | 17.35 | printed |
 | tx_compression | compression.comp20_db | at most 1.0 dB | 0.0039 | 0.0045 | 0.0063 | 0.0045 | met |
 | switch_time | switching.settle_ns | at most 50 ns | 6.97 | 6.56 | 7.78 | 7.78 | met |
@@ -94,7 +94,11 @@ What the top bench saw at each corner (the passing run of codes and the applied 
 | ss_hot | 0 to 2 | 1 | 1 | 23.76 dB |
 | ff_hot | 4 to 7 | 5 | 7 | 19.88 dB |
 
-The best code moves from 1 at the slow corners to 7 at ff_hot, much further than the two to three codes we planned for, so the trim range is too narrow and the calibration's run is cut at both ends. That is the cause of the three misses in the RF rows above, and it is the next piece of work. Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
+The best code moves from 1 at the slow corners to 7 at ff_hot, much further than the two to three codes we planned for, so the trim range is too narrow and the calibration's run is cut at both ends. That is the cause of the misses in rx_il and rx_iso above, and it is the next piece of work.
+
+The calibration does not yet work under mismatch in the whole-IP run. Of the 16 samples at tt, 7 passed every code and 5 failed every code, so the logic raised cal_err and kept the reset code 4, which happens to be good at tt. Two samples applied a code at the low edge and missed 20 dB. The threshold bench, with cal_sense alone, shows a much smaller spread (1.0 dB sigma at 0 dBm), so it does not yet reproduce the calibration's own sequence (doc/notes/calibration-under-mismatch.md).
+
+A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions and code 3 at tt (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-22). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
 
 The datasheet (doc/datasheet.md) has the curves. Design notes on the failures met along the way are in doc/notes/, and the design review's findings with the test or run that covers each are in doc/design_review.rst.
 

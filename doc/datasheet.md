@@ -20,7 +20,7 @@ arbringswitch is a 2.4 GHz transmit/receive SPDT switch for SKY130 with an on-ch
 | Calibration time | 10 MHz clock | | 3.5 | | | us |
 | Calibration trip error | 30 mismatch samples, 0 dBm and -3 dBm tones | -3.09 | -0.03 | 3.97 | -1.5 to 1.5 | dB |
 
-Min and Max are over the four corners tt, ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The trip error's tt column is the nominal draw. Rows outside their limit are listed in signoff/pending. Run: DATASHEET_RUN.
+Min and Max are over the four corners tt, ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The trip error's tt column is the nominal draw. Rows outside their limit are listed in signoff/pending. Runs: `signoff sim signoff/arbringswitch.toml BENCH --corner CORNER` for sparam_tx, compression, switching and top at each corner, and threshold with its 30 samples at tt, 2026-12-22.
 
 Compression stays in the thousandths of a dB up to 24 dBm because every shunt is on while transmitting. The ring nodes sit within a few tenths of a volt, and the only large-signal element is the shunts' on-resistance. Pads and ESD are not in the netlist, so a real P1dB will be set by them and by the PA.
 
@@ -35,7 +35,7 @@ Compression stays in the thousandths of a dB up to 24 dBm because every shunt is
 | ANT-TX isolation, ss_hot (dB) | 23.21 | 23.76 | 19.60 | 16.11 | 13.55 | 11.47 | 9.94 | 8.80 |
 | ANT-TX isolation, ff_hot (dB) | 9.62 | 11.05 | 12.83 | 14.85 | 17.35 | 19.88 | 22.50 | 24.07 |
 
-At tt the null is centred between codes 3 and 4, as designed. At the slow corners it moves to code 1 and at ff_hot past code 7, which shows that the trim range must grow before the corners close. Run: SPARAMRX_RUN.
+At tt the null is centred between codes 3 and 4, as designed. At the slow corners it moves to code 1 and at ff_hot past code 7, which shows that the trim range must grow before the corners close. Runs: `signoff sim signoff/arbringswitch.toml sparam_rx --corner CORNER` at tt, ss_hot and ff_hot, 2026-12-22.
 
 ## Transmit mode
 
