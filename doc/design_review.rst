@@ -69,7 +69,8 @@ Serious findings
      - Total offset sigma under 0.6 mV, from a large detector pair and a comparator that fires
        once per code.
      - cal_threshold row, 30 samples, still missed (listed in signoff/pending). The whole-IP run
-       under mismatch fails worse than the threshold bench predicts
+       under mismatch fails worse than the threshold bench predicts, because the comparator's
+       auto-zero switches never reset its storage nodes
        (doc/notes/calibration-under-mismatch.md).
    * - R7
      - CPU time. A count of 68 top runs did not hold, since signoff runs sampled rows at tt only
@@ -77,7 +78,8 @@ Serious findings
      - serious (partly)
      - Isolation from S-parameters, a successive-approximation threshold bench, a CPU table of
        about 140 CPU-min.
-     - .ci/run prints the CPU time of each bench
+     - .ci/run prints the CPU time of each bench. Its run of commit e09e053 took 238 CPU-min, of
+       which top took 166 (about 8 CPU-min a run, over the plan's 4)
 
 Moderate findings
 -----------------

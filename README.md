@@ -61,7 +61,7 @@ A calibration takes 3.5 us: eight cycles of bias start-up, then three cycles a c
 
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. The figures come from `signoff sim signoff/arbringswitch.toml BENCH --corner CORNER` runs of each bench at each corner on 2026-12-22, on the circuits of this commit (the 16 and 30 mismatch samples at tt from `signoff sim` without `--samples 0`). The `signoff run` of `.ci/run` repeats them with the same seeds.
+Every figure below comes from the schematic: transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. The figures come from `signoff sim signoff/arbringswitch.toml BENCH --corner CORNER` runs of each bench at each corner on 2026-12-22, on the circuits of this commit (the 16 and 30 mismatch samples at tt from `signoff sim` without `--samples 0`). The `signoff run` of `.ci/run` on a clean clone of commit e09e053 (2026-12-22) gave the same figures with the same seeds, and ended SIGNOFF OPEN with every failed item on the pending list.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ What the top bench saw at each corner (the passing run of codes and the applied 
 
 The best code moves from 1 at the slow corners to 7 at ff_hot, much further than the two to three codes we planned for, so the trim range is too narrow and the calibration's run is cut at both ends. That is the cause of the misses in rx_il and rx_iso above, and it is the next piece of work.
 
-The calibration does not yet work under mismatch in the whole-IP run. Of the 16 samples at tt, 7 passed every code and 5 failed every code, so the logic raised cal_err and kept the reset code 4, which happens to be good at tt. Two samples applied a code at the low edge and missed 20 dB. The threshold bench, with cal_sense alone, shows a much smaller spread (1.0 dB sigma at 0 dBm), so it does not yet reproduce the calibration's own sequence (doc/notes/calibration-under-mismatch.md).
+The calibration does not yet work under mismatch in the whole-IP run. Of the 16 samples at tt, 7 passed every code and 5 failed every code, so the logic raised cal_err and kept the reset code 4, which happens to be good at tt. Two samples applied a code at the low edge and missed 20 dB. The cause was found in single-seed reruns: the comparator's auto-zero switches are nfets in subthreshold at the storage nodes' voltage, so the nodes keep the bias start-up's history instead of the offset. The threshold bench hides this because it starts from the auto-zero state, so its 1.0 dB sigma at 0 dBm does not predict the whole-IP run. The fix (transmission-gate switches, a settled bias before the first decision, and a threshold bench that starts like a calibration) is described in doc/notes/calibration-under-mismatch.md and not applied yet.
 
 A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions and code 3 at tt (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-22). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
 
@@ -118,7 +118,7 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. `make datasheet CORNER=ss_hot` remakes the plots of doc/img at one corner.
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit e09e053 took about 40 minutes and 238 CPU-minutes of ngspice: top 166 (20 runs of each of its two decks), threshold 35 and its planted fault's copy 33 (30 samples each), switching 2.6, compression 1.4 and sparam_tx 0.1. A top run is about 8 CPU-minutes, almost all of it the calibration transient. `make datasheet CORNER=ss_hot` remakes the plots of doc/img at one corner.
 
 | Directory | Contents |
 |---|---|
