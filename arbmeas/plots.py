@@ -10,9 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from arbmeas import sparams, waveform  # noqa: E402
+from arbmeas import sparams  # noqa: E402
+from arbmeas.post_switching import edge_envelope  # noqa: E402
 
 ANT, TX, RX = 1, 2, 3
+
+
 def sparam_rx(folder, output, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for code in range(8):
@@ -55,11 +58,7 @@ def switching(folder, output, label):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for name, port, title in [("rise", "v(ant)", "receive to transmit, ANT"),
                               ("fall", "v(rx)", "transmit to receive, RX")]:
-        columns = waveform.read_wrdata(os.path.join(folder, f"switching_{name}.dat"))
-        time = columns["time"]
-        control = columns["v(tx_en)"]
-        edge = waveform.crossing_time(time, control, (control[0] + control[-1]) / 2, name)
-        centres, amplitudes = waveform.envelope(time, columns[port], 2.45e9)
+        edge, centres, amplitudes = edge_envelope(os.path.join(folder, f"switching_{name}.dat"), "v(tx_en)", port, name)
         final = amplitudes[-1]
         axis.plot((centres - edge) * 1e9, 20 * np.log10(np.maximum(amplitudes, 1e-6) / final), label=title)
     axis.axhline(-1, color="k", linestyle="--", linewidth=0.8)

@@ -8,7 +8,8 @@ from arbmeas import waveform
 FREQUENCY = 2.45e9
 
 
-def edge_settle_s(path, control, output, edge):
+def edge_envelope(path, control, output, edge):
+    """Time of the control edge, and the output envelope's window centres and amplitudes."""
     columns = waveform.read_wrdata(path)
     time = columns["time"]
     level = columns[control]
@@ -17,6 +18,11 @@ def edge_settle_s(path, control, output, edge):
         raise waveform.WaveformError(f"{path}: {control} does not switch")
     t_edge = waveform.crossing_time(time, level, half, edge)
     centres, amplitudes = waveform.envelope(time, columns[output], FREQUENCY)
+    return t_edge, centres, amplitudes
+
+
+def edge_settle_s(path, control, output, edge):
+    t_edge, centres, amplitudes = edge_envelope(path, control, output, edge)
     return waveform.settle_time(centres, amplitudes, t_edge)
 
 
