@@ -27,13 +27,15 @@ Vtrim2 trim2_drive 0 {vdd*floor(code/4)}
 Rtrim2 trim2_drive trim2 500
 Rbias bias_en 0 500
 Rclk cmp_clk 0 500
+Rchk tone_chk 0 500
+Rlive az_live 0 500
 Ccmp cmp_out 0 5f
 
 Vant ant 0 dc 0 ac 1 portnum 1 z0 50
 Vtx tx 0 dc 0 ac 0 portnum 2 z0 50
 Vrx rx 0 dc 0 ac 0 portnum 3 z0 50
 
-Xdut ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk cmp_out vdd 0 arbringswitch
+Xdut ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk tone_chk az_live cmp_out vdd 0 arbringswitch
 
 .control
 set num_threads=1

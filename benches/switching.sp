@@ -31,6 +31,8 @@ Vtrim2 trim2_drive 0 {vdd}
 Rtrim2 trim2_drive trim2 500
 Rbias bias_en 0 500
 Rclk cmp_clk 0 500
+Rchk tone_chk 0 500
+Rlive az_live 0 500
 Ccmp cmp_out 0 5f
 
 * PA, antenna and LNA, each source 0 dBm available or silent
@@ -40,7 +42,7 @@ Vantenna antenna 0 dc 0 sin(0 {ant_amp} 2.45G)
 Rantenna antenna ant 50
 Rrx rx 0 50
 
-Xdut ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk cmp_out vdd 0 arbringswitch
+Xdut ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk tone_chk az_live cmp_out vdd 0 arbringswitch
 
 .control
 set num_threads=1

@@ -37,7 +37,9 @@ ren en_src bias_en 1k
 * next stage of cmp_out, a flip-flop input
 cout cmp_out 0 5f
 
-xcal rx tx bias_en cmp_clk cmp_out vdd vss cal_sense
+vchk tone_chk 0 0
+vlive az_live 0 0
+xcal rx tx bias_en cmp_clk tone_chk az_live cmp_out vdd vss cal_sense
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * arbringswitch analog top
 
-.subckt arbringswitch ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk cmp_out vdd vss
+.subckt arbringswitch ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk tone_chk az_live cmp_out vdd vss
 
 * rf path
 xring ant tx na nb vss tx_ring
@@ -9,7 +9,7 @@ xcore na nb r1 r2 gate t0 t1 t2 vss sw_core
 
 * control
 xdrv tx_en trim0 trim1 trim2 gate t0 t1 t2 vdd vss gate_driver
-xsense rx tx bias_en cmp_clk cmp_out vdd vss cal_sense
+xsense rx tx bias_en cmp_clk tone_chk az_live cmp_out vdd vss cal_sense
 
 * wire loads between blocks (estimates)
 * The RF taps to cal_sense and the ring-to-core straps are short, so we put 5 fF on each.
@@ -27,6 +27,8 @@ ct1 t1 vss 10f
 ct2 t2 vss 10f
 cbias bias_en vss 2f
 cclk cmp_clk vss 2f
+cchk tone_chk vss 2f
+clive az_live vss 2f
 ccmp cmp_out vss 2f
 
 .ends arbringswitch

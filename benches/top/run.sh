@@ -52,7 +52,7 @@ analog="
 .include $root/ip/cal_sense.spice
 .include $root/ip/arbringswitch.spice
 
-xip ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk cmp_out vdd 0 arbringswitch
+xip ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk tone_chk az_live cmp_out vdd 0 arbringswitch
 vdd vdd 0 {vdd}
 "
 probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
@@ -107,6 +107,8 @@ rtrim1 o_trim1 trim1 2k
 rtrim0 o_trim0 trim0 2k
 rbias o_bias bias_en 2k
 rcmpclk o_cmp_clk cmp_clk 2k
+rchk tone_chk 0 2k
+rlive az_live 0 2k
 rdone o_done cal_done 2k
 rerr o_err cal_err 2k
 cdone cal_done 0 5f
@@ -174,6 +176,8 @@ vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trim2 2k
 rbias bias_en 0 2k
 rcmpclk cmp_clk 0 2k
+rchk tone_chk 0 2k
+rlive az_live 0 2k
 ccmp cmp_out 0 2f
 
 .control
