@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic synth test pytest logic-test signoff top datasheet plots clean
+.PHONY: all setup logic synth test pytest logic-test signoff top datasheet plots spread crossings clean
 
 all: logic
 
@@ -60,6 +60,20 @@ plots:
 	$(PYTHON) -m arbmeas.plots sparam_rx build/signoff/arbringswitch.sim.sparam_rx/spec/sparam_rx/$(CORNER) doc/img/sparam_rx_$(CORNER).png --label $(CORNER)
 	$(PYTHON) -m arbmeas.plots sparam_tx build/signoff/arbringswitch.sim.sparam_tx/spec/sparam_tx/$(CORNER) doc/img/sparam_tx_$(CORNER).png --label $(CORNER)
 	$(PYTHON) -m arbmeas.plots switching build/signoff/arbringswitch.sim.switching/spec/switching/$(CORNER) doc/img/switching_$(CORNER).png --label $(CORNER)
+
+# receive-mode spread over corners, single factors and crossings, a few seconds a case
+CROSSINGS := benches/crossings.toml
+MAIN_CORNERS := tt,ss_cold,ss_hot,ff_hot
+EXTRA_CORNERS := tt_mim_high,tt_mim_low,ss_nominal_mim,ff_nominal_mim,tt_cold,tt_hot,ff_hot_low_supply,ss_cold_mim_low,ss_hot_mim_low,ff_hot_mim_high,ff_cold
+SPREAD_DOC ?= doc/spread-table.md
+SPREAD_HEADING ?= Spread table
+spread:
+	signoff sim $(CONFIG) sparam_rx --corner $(MAIN_CORNERS) -j 2 --out build/spread/corners
+	signoff sim $(CROSSINGS) sparam_rx --corner $(EXTRA_CORNERS) -j 2 --out build/spread/extra
+	$(PYTHON) -m arbmeas.spread --date $$(date -u +%F) --output $(SPREAD_DOC) --heading "$(SPREAD_HEADING)" \
+		--command "make spread SPREAD_DOC=$(SPREAD_DOC)" \
+		--runs $(CONFIG) build/spread/corners/spec/sparam_rx \
+		--runs $(CROSSINGS) build/spread/extra/spec/sparam_rx
 
 clean:
 	rm -rf build
