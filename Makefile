@@ -75,5 +75,10 @@ spread:
 		--runs $(CONFIG) build/spread/corners/spec/sparam_rx \
 		--runs $(CROSSINGS) build/spread/extra/spec/sparam_rx
 
+# each block's shortest bench at the crossings, outside CI (results in doc/crossings.md)
+CROSSING_CORNERS := ss_cold_mim_low,ff_hot_low_supply,ss_hot_mim_low,ff_hot_mim_high,ff_cold
+crossings: logic
+	signoff sim $(CROSSINGS) sparam_rx sparam_tx compression switching threshold --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+
 clean:
 	rm -rf build

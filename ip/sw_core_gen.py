@@ -10,9 +10,10 @@ RX1_FINGERS = 36
 RX2_FINGERS = 2
 RX2_FINGER_WIDTH = 25
 
-# trim bank, bits 0 to 2
-TRIM_MIM_SIDES = (5.77, 8.22, 11.68)
-TRIM_SWITCH_FINGERS = (1, 2, 4)
+# trim bank, bits 0 to 2, each bit TRIM_UNITS[bit] unit MIMs in parallel
+TRIM_UNIT_SIDE = 7.43
+TRIM_UNITS = (1, 2, 4)
+TRIM_SWITCH_FINGERS = (2, 4, 8)
 
 # gate resistors, res_high_po
 GATE_RES_WIDTH = 0.69
@@ -58,9 +59,10 @@ def netlist():
         A(f"XRgate{n} gate g{n} vss sky130_fd_pr__res_high_po w={GATE_RES_WIDTH:g} l={UNIT_GATE_RES_LENGTH:g}")
         A(f"Cgate{n} g{n} vss 3f")
         if n == 1:
-            A("* trim bank 70/140/280 fF, switches scaled with the MIM so off C stays about a quarter of it")
-        for bit, side in enumerate(TRIM_MIM_SIDES):
-            A(f"XCtrim{n}_{bit} d{n} m{n}_{bit} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
+            A("* trim bank of unit MIMs, switches scaled with the MIM so off C stays about a quarter of it")
+        for bit, units in enumerate(TRIM_UNITS):
+            for k in range(1, units + 1):
+                A(f"XCtrim{n}_{bit}_{k} d{n} m{n}_{bit} sky130_fd_pr__cap_mim_m3_1 w={TRIM_UNIT_SIDE:g} l={TRIM_UNIT_SIDE:g}")
             for k in range(1, TRIM_SWITCH_FINGERS[bit] + 1):
                 A(finger(f"XMtrim{n}_{bit}_{k}", f"m{n}_{bit}", f"t{bit}", "vss", "vss", FINGER_WIDTH))
 

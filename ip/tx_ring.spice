@@ -10,10 +10,10 @@ Xs4 nb ant vss qwave z0=70.71
 
 * Each tank coil resonates one unit's off shunt, its trim bank at code 3.5 and its share of the
 * node wiring, about 0.56 pF at tt, so the section capacitors at na and nb stay whole.
-Xtank1 na vss coil lval=7.5n
-Xtank2 na vss coil lval=7.5n
-Xtank3 nb vss coil lval=7.5n
-Xtank4 nb vss coil lval=7.5n
+Xtank1 na vss coil lval=9.0n
+Xtank2 na vss coil lval=9.0n
+Xtank3 nb vss coil lval=9.0n
+Xtank4 nb vss coil lval=9.0n
 
 * routing estimates, coils and section MIMs sit outside the core
 Cwire_ant ant vss 20f
