@@ -89,23 +89,36 @@ def code_at(table, at, vdd):
 
 
 def decisions(table, vdd, clock_period=100e-9):
-    """(code, fails) for every comparator firing, in order.
+    """(kind, code, fails) for every comparator firing, in order.
 
-    The decision is read just before the next clock edge after the firing, which
-    is when the first synchroniser flip-flop samples it.
+    Kinds follow cal_fsm: the flush at the end of the bias start-up, the tone check
+    (tone_chk high), a code of the sweep, and for an even run the live firing
+    (az_live high) at the lower middle code and the pair decision after it. The
+    decision is read just before the next clock edge after the firing, which is
+    when the first synchroniser flip-flop samples it.
     """
     time = table["time"]
     fires = rising_edges(time, column(table, "cmp_clk"), vdd / 2)
     result = []
-    for fire in fires:
+    for index, fire in enumerate(fires):
         code = code_at(table, fire, vdd)
         fails = value_at(time, column(table, "cmp_out"), fire + 0.95 * clock_period) > vdd / 2
-        result.append((code, bool(fails)))
+        if value_at(time, column(table, "tone_chk"), fire) > vdd / 2:
+            kind = "check"
+        elif value_at(time, column(table, "az_live"), fire) > vdd / 2:
+            kind = "live"
+        elif index == 0:
+            kind = "flush"
+        elif result[-1][0] == "live":
+            kind = "pair"
+        else:
+            kind = "code"
+        result.append((kind, code, bool(fails)))
     return result
 
 
 def longest_run(passes):
-    """(first, last, centre) of the longest run of passing codes, lowest on a tie.
+    """(first, last, lower middle) of the longest run of passing codes, lowest on a tie.
 
     None when every code passes or none does, as the logic then keeps its code.
     """
@@ -122,6 +135,52 @@ def longest_run(passes):
             start = None
     first, last = best
     return first, last, first + (last - first) // 2
+
+
+def expected_code(fired, kept=RESET_CODE):
+    """The code and flag that cal_fsm's rule gives for a list of firings.
+
+    Checks the order of the firings on the way: flush, tone check, codes 0 to 7,
+    and the pair comparison exactly when the longest run is even.
+    """
+    kinds = [kind for kind, _, _ in fired]
+    if kinds[:2] != ["flush", "check"]:
+        raise TopError(f"firings start {kinds[:2]}, not a flush and a tone check")
+    if fired[1][2]:
+        print("tone check fails, so the logic keeps its code")
+        if len(fired) != 2:
+            raise TopError("the comparator fired again after a failed tone check")
+        return kept, False
+    print("tone check passes")
+
+    sweep = fired[2:10]
+    if [kind for kind, _, _ in sweep] != ["code"] * 8 or [code for _, code, _ in sweep] != list(range(8)):
+        raise TopError(f"sweep fired at {[(kind, code) for kind, code, _ in sweep]}, not codes 0 to 7")
+    for _, code, fails in sweep:
+        print(f"code {code} {'fails' if fails else 'passes'}")
+    run = longest_run([not fails for _, _, fails in sweep])
+    rest = fired[10:]
+    if run is None:
+        print("no passing run with a failing code, so the logic keeps its code")
+        if rest:
+            raise TopError("the comparator fired after an all-pass or no-pass sweep")
+        return kept, False
+
+    first, last, lower = run
+    if (last - first) % 2 == 0:
+        print(f"passing run from code {first} to {last}, centre {lower}")
+        if rest:
+            raise TopError("the comparator fired after an odd run")
+        return lower, True
+
+    if [(kind, code) for kind, code, _ in rest] != [("live", lower), ("pair", lower + 1)]:
+        raise TopError(f"even run {first} to {last} was followed by {[(k, c) for k, c, _ in rest]}, "
+                       f"not a live firing at {lower} and a decision at {lower + 1}")
+    upper_worse = rest[1][2]
+    chosen = lower if upper_worse else lower + 1
+    print(f"passing run from code {first} to {last}, middle codes {lower} and {lower + 1}; "
+          f"code {lower + 1} leaks {'more' if upper_worse else 'less'}, so {chosen} is kept")
+    return chosen, True
 
 
 def tone_amplitude(time, signal, start, stop, frequency=TONE_HZ):
@@ -191,17 +250,7 @@ def calibration(folder, vdd, netlist, liberty, tone=TONE_HZ):
     rf = read_table(folder / "rf.txt")
 
     fired = decisions(logic, vdd)
-    if [code for code, _ in fired] != list(range(8)):
-        raise TopError(f"comparator fired at codes {[code for code, _ in fired]}, not 0 to 7")
-    for code, fails in fired:
-        print(f"code {code} {'fails' if fails else 'passes'}")
-    passes = [not fails for _, fails in fired]
-    run = longest_run(passes)
-    expected = RESET_CODE if run is None else run[2]
-    if run is None:
-        print("no passing run with a failing code, so the logic keeps the reset code")
-    else:
-        print(f"passing run from code {run[0]} to {run[1]}, centre {run[2]}")
+    expected, expect_done = expected_code(fired)
 
     start, stop = calibration_window(logic, vdd)
     settled = stop + 20e-9
@@ -211,8 +260,9 @@ def calibration(folder, vdd, netlist, liberty, tone=TONE_HZ):
     if done == error:
         raise TopError(f"cal_done {int(done)} and cal_err {int(error)} after the calibration")
     print(f"logic applied code {applied} with {'cal_done' if done else 'cal_err'}")
-    if applied != expected or done != (run is not None):
-        raise TopError(f"logic applied code {applied}, the decisions give {expected}")
+    if applied != expected or done != expect_done:
+        raise TopError(f"logic applied code {applied} with {'cal_done' if done else 'cal_err'}, "
+                       f"the decisions give {expected} with {'cal_done' if expect_done else 'cal_err'}")
 
     tx_gain, rx_gain = route_gains(logic, rf, vdd, tone)
     print(f"route gains at low level: TX to ANT {tx_gain:.3f} dB, ANT to RX {rx_gain:.3f} dB")
@@ -247,7 +297,9 @@ def sparam_figures(folder, chosen):
             raise TopError(f"sparam_code{code}.txt is not a three-port")
         isolation[code] = -band_db(network, 2, 1, worst="max")
         loss[code] = -band_db(network, 3, 1, worst="min")
+        rejection = -20 * math.log10(abs(np.interp(TONE_HZ, network.f, network.s[:, 2, 1])))
         print(f"code {code}: ANT to TX isolation {isolation[code]:.2f} dB, "
+              f"TX to RX rejection at 2.45 GHz {rejection:.2f} dB, "
               f"ANT to RX loss {loss[code]:.3f} dB")
     best = max(range(8), key=lambda code: (isolation[code], -code))
     near = abs(best - chosen) <= 1

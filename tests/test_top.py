@@ -19,38 +19,62 @@ def write_table(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def logic_record(path, fails, applied, done=True, current=30e-6):
-    """A calibration as the deck writes it, 1 ns grid, codes from 1100 ns."""
-    time = np.arange(0, 4150e-9 + 0.5e-9, 1e-9)
+def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, upper_worse=None):
+    """A calibration as the deck writes it, 1 ns grid.
+
+    Flush at 900 ns, tone check at 1300 ns, codes from 1600 ns, and a pair
+    comparison from 4100 ns when upper_worse is given.
+    """
+    time = np.arange(0, 5750e-9 + 0.5e-9, 1e-9)
     code = np.full(len(time), 4)
     cmp_clk = np.zeros(len(time))
     cmp_out = np.zeros(len(time))
-    for index, fail in enumerate(fails):
-        start = 1100e-9 + 300e-9 * index
-        code[(time >= start) & (time < start + 300e-9)] = index
-        cmp_clk[(time >= start + 200e-9) & (time < start + 300e-9)] = VDD
-        cmp_out[time >= start + 203e-9] = VDD if fail else 0.0
-    code[time >= 3800e-9] = applied
-    bias = np.where((time >= 300e-9) & (time < 3800e-9), VDD, 0.0)
-    flag = np.where(time >= 3800e-9, VDD, 0.0)
+    tone_chk = np.zeros(len(time))
+    az_live = np.zeros(len(time))
+
+    def fire(at, fail):
+        cmp_clk[(time >= at) & (time < at + 100e-9)] = VDD
+        cmp_out[time >= at + 3e-9] = VDD if fail else 0.0
+
+    fire(900e-9, True)
+    tone_chk[(time >= 1100e-9) & (time < 1400e-9)] = VDD
+    fire(1300e-9, not tone)
+    end = 1500e-9
+    if tone:
+        for index, fail in enumerate(fails):
+            start = 1500e-9 + 300e-9 * index
+            code[(time >= start) & (time < start + 300e-9)] = index
+            fire(start + 200e-9, fail)
+        end = 4100e-9
+        if upper_worse is not None:
+            lower = top.longest_run([not fail for fail in fails])[2]
+            code[(time >= 4000e-9) & (time < 4300e-9)] = lower
+            az_live[(time >= 4000e-9) & (time < 4300e-9)] = VDD
+            fire(4100e-9, False)
+            code[(time >= 4300e-9) & (time < 4600e-9)] = lower + 1
+            fire(4400e-9, upper_worse)
+            end = 4600e-9
+    code[time >= end] = applied
+    bias = np.where((time >= 300e-9) & (time < end), VDD, 0.0)
+    flag = np.where(time >= end, VDD, 0.0)
     zero = np.zeros(len(time))
-    tx_en = np.where((time >= 3850e-9) & (time < 4000e-9), VDD, 0.0)
+    tx_en = np.where((time >= 5450e-9) & (time < 5600e-9), VDD, 0.0)
     columns = [time] + [VDD * ((code >> bit) & 1) for bit in range(3)]
-    columns += [bias, cmp_clk, cmp_out, flag if done else zero, zero if done else flag, tx_en,
-                -current * time]
-    names = ["time", "v(trim0)", "v(trim1)", "v(trim2)", "v(bias_en)", "v(cmp_clk)",
-             "v(cmp_out)", "v(cal_done)", "v(cal_err)", "v(tx_en)", "charge"]
+    columns += [bias, cmp_clk, tone_chk, az_live, cmp_out, flag if done else zero,
+                zero if done else flag, tx_en, -current * time]
+    names = ["time", "v(trim0)", "v(trim1)", "v(trim2)", "v(bias_en)", "v(cmp_clk)", "v(tone_chk)",
+             "v(az_live)", "v(cmp_out)", "v(cal_done)", "v(cal_err)", "v(tx_en)", "charge"]
     write_table(path, names, columns)
 
 
 def rf_record(path, tx_out, rx_out):
-    """Tone at tx until 4000 ns, then at ant; uneven steps as a transient gives."""
+    """Tone at tx until 5600 ns, then at ant; uneven steps as a transient gives."""
     rng = np.random.default_rng(1)
     steps = rng.uniform(15e-12, 25e-12, 14000)
-    time = 3900e-9 + np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time <= 4150e-9]
+    time = 5500e-9 + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 5750e-9]
     carrier = np.sin(2 * np.pi * F * time)
-    before = time < 4000e-9
+    before = time < 5600e-9
     ant = np.where(before, tx_out * carrier, 0.001 * carrier)
     rx = np.where(before, 0.01 * carrier, rx_out * carrier)
     txs = np.where(before, 0.632 * carrier, 0.0)
@@ -132,24 +156,39 @@ def test_route_gains_both_orders(tmp_path, tx_out, rx_out):
 
 # calibration run
 
-def calibration_folder(folder, fails, applied, done=True, tx_out=0.26, rx_out=0.24):
-    logic_record(folder / "logic.txt", fails, applied, done)
+def calibration_folder(folder, fails, applied, done=True, tx_out=0.26, rx_out=0.24, **record):
+    logic_record(folder / "logic.txt", fails, applied, done, **record)
     rf_record(folder / "rf.txt", tx_out, rx_out)
     scalar(folder / "vth_calibrate.txt", 0.45)
 
 
 def test_calibration_known_answer(tmp_path, capsys):
-    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 3)
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
     figures = top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
     logic_ua = (10e-9 + 0.5972e-6 + 13.79e-9) / 1.8 * 1e6
     assert figures["cal_idd_ua"] == pytest.approx(30 + logic_ua, rel=1e-3)
     assert figures["route_db"] == pytest.approx(gain_db(0.24), abs=0.02)
     assert (tmp_path / "chosen_code.txt").read_text().strip() == "3"
     out = capsys.readouterr().out
+    assert "tone check passes" in out
     assert "code 0 fails" in out and "code 2 passes" in out
-    assert "from code 2 to 5, centre 3" in out
+    assert "from code 2 to 4, centre 3" in out
     printed = [line for line in out.splitlines() if " = " in line]
     assert [line.split(" = ")[0] for line in printed] == ["route_db", "cal_idd_ua"]
+
+
+@pytest.mark.parametrize("upper_worse, applied", [(True, 3), (False, 4)])
+def test_calibration_even_run(tmp_path, capsys, upper_worse, applied):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], applied, upper_worse=upper_worse)
+    top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    assert (tmp_path / "chosen_code.txt").read_text().strip() == str(applied)
+    assert "middle codes 3 and 4" in capsys.readouterr().out
+
+
+def test_calibration_even_run_without_pair_fails(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 3)
+    with pytest.raises(TopError):
+        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
 
 
 def test_calibration_error_keeps_reset_code(tmp_path):
@@ -158,26 +197,38 @@ def test_calibration_error_keeps_reset_code(tmp_path):
     assert (tmp_path / "chosen_code.txt").read_text().strip() == "4"
 
 
+def test_calibration_no_tone(tmp_path, capsys):
+    calibration_folder(tmp_path, [0] * 8, 4, done=False, tone=False)
+    top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    assert "tone check fails" in capsys.readouterr().out
+    calibration_folder(tmp_path, [0] * 8, 4, done=True, tone=False)
+    with pytest.raises(TopError):
+        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+
+
 def test_calibration_wrong_code_fails(tmp_path):
-    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 4)
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 4)
     with pytest.raises(TopError):
         top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
 
 
 def test_decision_read_after_firing(tmp_path):
-    fails = [1, 0, 1, 0, 0, 1, 1, 0]
-    logic_record(tmp_path / "logic.txt", fails, 3)
+    fails = [1, 0, 0, 0, 0, 1, 1, 0]
+    logic_record(tmp_path / "logic.txt", fails, 2, upper_worse=True)
     result = top.decisions(top.read_table(tmp_path / "logic.txt"), VDD)
-    assert result == [(code, bool(fail)) for code, fail in enumerate(fails)]
+    expected = [("flush", 4, True), ("check", 4, False)]
+    expected += [("code", code, bool(fail)) for code, fail in enumerate(fails)]
+    expected += [("live", 2, False), ("pair", 3, True)]
+    assert result == expected
 
 
 def test_average_current(tmp_path):
     logic_record(tmp_path / "logic.txt", [1] * 8, 4, done=False, current=42e-6)
     logic = top.read_table(tmp_path / "logic.txt")
-    assert top.average_current(logic, 300e-9, 3800e-9) == pytest.approx(42e-6, rel=1e-6)
+    assert top.average_current(logic, 300e-9, 4100e-9) == pytest.approx(42e-6, rel=1e-6)
     logic["charge"] = -logic["charge"]
     with pytest.raises(TopError):
-        top.average_current(logic, 300e-9, 3800e-9)
+        top.average_current(logic, 300e-9, 4100e-9)
 
 
 # missing and garbled inputs
@@ -203,7 +254,7 @@ def test_garbled_table(tmp_path):
 
 
 def test_no_firing_fails(tmp_path):
-    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 3)
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
     text = (tmp_path / "logic.txt").read_text().splitlines()
     names = text[0].split()
     index = names.index("v(cmp_clk)")

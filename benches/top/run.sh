@@ -58,8 +58,9 @@ vdd vdd 0 {vdd}
 probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
 
 # run one, calibration and both routes
-# The tone at tx stops at 4000 ns (9800 carrier cycles) when a second source
-# cancels it, and the tone at ant starts there.
+# The longest calibration (an even run and its pair comparison) ends at 5350 ns.
+# tx_en is then high from 5450 to 5600 ns, the tone at tx stops at 5600 ns when a
+# second source cancels it, and the tone at ant starts there.
 cat > "$run/calibrate.sp" <<EOF
 * arbringswitch calibrating with cal_fsm, then both routes
 $analog
@@ -71,9 +72,9 @@ $analog
 
 * rf ports
 vtone txs1 0 sin(0 0.632 $tone 0)
-vstop txs txs1 sin(0 -0.632 $tone 4000n)
+vstop txs txs1 sin(0 -0.632 $tone 5600n)
 rtx txs tx 50
-vant ants 0 sin(0 0.632 $tone 4000n)
+vant ants 0 sin(0 0.632 $tone 5600n)
 rant ants ant 50
 rrx rx 0 50
 
@@ -87,7 +88,7 @@ crst rst_n 0 2f
 vstart start_drive 0 pwl(0 0 70n 0 70.15n {vdd} 370n {vdd} 370.15n 0)
 rstart start_drive cal_start 500
 cstart cal_start 0 2f
-vtxen en_drive 0 pwl(0 0 3850n 0 3850.15n {vdd} 4000n {vdd} 4000.15n 0)
+vtxen en_drive 0 pwl(0 0 5450n 0 5450.15n {vdd} 5600n {vdd} 5600.15n 0)
 ren en_drive tx_en 500
 ccmp cmp_out 0 2f
 
@@ -98,8 +99,9 @@ ccmp cmp_out 0 2f
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=120p t_fall=120p
 .model fsm d_cosim simulation="ivlng" sim_args=["$root/build/logic/cal_fsm.vvp"]
 ain [clk rst_n cal_start tx_en cmp_out] [d_clk d_rst_n d_start d_tx_en d_cmp] to_logic
-afsm [d_clk d_rst_n d_start d_tx_en d_cmp] [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_done d_err] fsm
-aout [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_done d_err] [o_trim2 o_trim1 o_trim0 o_bias o_cmp_clk o_done o_err] from_logic
+afsm [d_clk d_rst_n d_start d_tx_en d_cmp] [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_chk d_live d_done d_err] fsm
+aout [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_chk d_live d_done d_err]
++ [o_trim2 o_trim1 o_trim0 o_bias o_cmp_clk o_chk o_live o_done o_err] from_logic
 
 * cell outputs, about 2 kohm for a _1 flip-flop
 rtrim2 o_trim2 trim2 2k
@@ -107,8 +109,8 @@ rtrim1 o_trim1 trim1 2k
 rtrim0 o_trim0 trim0 2k
 rbias o_bias bias_en 2k
 rcmpclk o_cmp_clk cmp_clk 2k
-rchk tone_chk 0 2k
-rlive az_live 0 2k
+rchk o_chk tone_chk 2k
+rlive o_live az_live 2k
 rdone o_done cal_done 2k
 rerr o_err cal_err 2k
 cdone cal_done 0 5f
@@ -116,16 +118,16 @@ cerr cal_err 0 5f
 
 .control
 set num_threads=1
-save v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(cmp_out) v(cal_done) v(cal_err) v(tx_en)
-save v(ant) v(rx) v(txs) v(ants) i(vdd) $probe
-tran 1n 4150n 0 24p
+save v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out)
+save v(cal_done) v(cal_err) v(tx_en) v(ant) v(rx) v(txs) v(ants) i(vdd) $probe
+tran 1n 5750n 0 24p
 let vth_probe = $probe
 let last_point = length(vth_probe) - 1
 let vth_end = vth_probe[\$&last_point]
 echo "\$&vth_end" > vth_calibrate.txt
 
-* rf windows, from 3900 ns to the end
-let first = floor(length(time)*mean(time lt 3900n) + 0.5)
+* rf windows, from 5500 ns to the end
+let first = floor(length(time)*mean(time lt 5500n) + 0.5)
 let last = length(time) - 1
 let t_rf = time[\$&first,\$&last]
 let ant_rf = v(ant)[\$&first,\$&last]
@@ -136,8 +138,8 @@ let charge = integ(i(vdd))
 
 set wr_singlescale
 set wr_vecnames
-linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
-wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
+linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
+wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
 setplot new
 let time = tran1.t_rf
 let ant = tran1.ant_rf
