@@ -1,17 +1,20 @@
 # Writes ip/sw_core.spice: python3 ip/sw_core_gen.py > ip/sw_core.spice
 # Every finger is its own instance, so the netlist is long and repetitive.
-# The sizes are module constants because the core's layout script imports them.
+# The sizes and the floorplan are module constants because layout/sw_core.py draws from them.
+import math
 
 # shunts
 FINGER_WIDTH = 20
 FINGER_LENGTH = 0.15
+FINGER_PITCH = 0.48
 UNIT_FINGERS = 20
 RX1_FINGERS = 36
 RX2_FINGERS = 2
 RX2_FINGER_WIDTH = 25
 
-# trim bank, bits 0 to 2
-TRIM_MIM_SIDES = (5.77, 8.22, 11.68)
+# trim bank, bits 0 to 2, each bit TRIM_UNITS[bit] unit MIMs in parallel
+TRIM_UNIT_SIDE = 5.77
+TRIM_UNITS = (1, 2, 4)
 TRIM_SWITCH_FINGERS = (1, 2, 4)
 
 # gate resistors, res_high_po
@@ -20,12 +23,113 @@ UNIT_GATE_RES_LENGTH = 14
 RX1_GATE_RES_LENGTH = 10
 RX2_GATE_RES_LENGTH = 14
 
+# ring unit columns, A-B-B-A from the left so that the na and nb trim banks share a centroid
+RING_COLUMNS = {1: 0, 3: 1, 4: 2, 2: 3}
+RING_NODES = {1: "na", 2: "na", 3: "nb", 4: "nb"}
 
-def finger(name, d, g, s, b, w):
-    # half of each shared 0.29 um strip per finger
-    a = 0.145 * w
-    p = w + 0.29
-    return f"{name} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8 w={w:g} l={FINGER_LENGTH:g} ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"
+# straps, buses and returns, um
+RING_BUS_WIDTH = 16
+BUS_GAP = 4
+BUS_CLEARANCE = 2
+PIN_WIDTH = 8
+STRAP_WIDTH = 8
+RX_STRAP_LENGTH = 3
+RETURN_WIDTH = 8
+RETURN_LENGTH = 2
+
+# floorplan, um
+DRAIN_BAR = 2
+BANK_GAP = 1.5
+BANK_ROWS = 2
+MIM_MARGIN = 0.2
+MIM_SPACE = 0.84
+BIT_SPACE = 1.5
+GATE_RES_OFFSET = 2
+SHUNT_OFFSET = 3
+BANK_OFFSET = 3
+COLUMN_GAP = 3
+
+
+def strip():
+    # diffusion between two gates, one contact wide
+    return FINGER_PITCH - FINGER_LENGTH
+
+
+def device_width(fingers):
+    return fingers * FINGER_PITCH + strip()
+
+
+def bit_columns(bit):
+    return math.ceil(TRIM_UNITS[bit] / BANK_ROWS)
+
+
+def bit_width(bit):
+    # one bottom plate under every unit of a bit
+    columns = bit_columns(bit)
+    return columns * TRIM_UNIT_SIDE + (columns - 1) * MIM_SPACE + 2 * MIM_MARGIN
+
+
+def bank_width():
+    return sum(bit_width(bit) for bit in range(len(TRIM_UNITS))) + (len(TRIM_UNITS) - 1) * BIT_SPACE
+
+
+def bank_height():
+    rows = min(BANK_ROWS, max(TRIM_UNITS))
+    return rows * TRIM_UNIT_SIDE + (rows - 1) * MIM_SPACE + 2 * MIM_MARGIN
+
+
+def column_pitch():
+    width = SHUNT_OFFSET + device_width(UNIT_FINGERS) + BANK_OFFSET + bank_width() + COLUMN_GAP
+    return math.ceil(width)
+
+
+def strap_x(column):
+    # strap centre, over the unit's shunt
+    return column * column_pitch() + SHUNT_OFFSET + device_width(UNIT_FINGERS) / 2
+
+
+def pin_x():
+    return (strap_x(0) + strap_x(3)) / 2
+
+
+def bank_bottom():
+    return FINGER_WIDTH + 0.5 + DRAIN_BAR + BANK_GAP
+
+
+def drain_top():
+    # top of the drain plate that joins a shunt to its trim bank
+    return bank_bottom() + 1
+
+
+def bus_bottom(node):
+    nb = bank_bottom() + bank_height() + BUS_CLEARANCE
+    return nb if node == "nb" else nb + RING_BUS_WIDTH + BUS_GAP
+
+
+def bus_length(column):
+    # ring bus from the centred pin to the strap landing of a unit column
+    return abs(strap_x(column) - pin_x()) - (PIN_WIDTH + STRAP_WIDTH) / 2
+
+
+def strap_length(node):
+    return bus_bottom(node) - drain_top()
+
+
+def perimeter(area, w):
+    # whole strip outline, gate edges included
+    return area / (strip() * w) * 2 * (strip() + w)
+
+
+def finger(name, d, g, s, b, w, fingers):
+    # strips alternate source and drain from the left, and an inner strip is shared by two fingers
+    drain = math.ceil(fingers / 2) * strip() * w / fingers
+    source = (fingers // 2 + 1) * strip() * w / fingers
+    return (f"{name} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8 w={w:g} l={FINGER_LENGTH:g} "
+            f"ad={drain:.4g} as={source:.4g} pd={perimeter(drain, w):.4g} ps={perimeter(source, w):.4g}")
+
+
+def metal(name, a, b, layer, w, l):
+    return f"{name} {a} {b} sky130_fd_pr__res_generic_{layer} w={w:g} l={l:.4g}"
 
 
 def netlist():
@@ -36,52 +140,51 @@ def netlist():
     A("")
     A(".subckt sw_core na nb r1 r2 gate t0 t1 t2 vss")
     A("")
-    A("* Shunts and trim switches are written one finger an instance, as the extraction will list them.")
+    A("* Shunts and trim switches are written one finger an instance, as the extraction lists them.")
     A("* The kit gives every instance one fixed body network, so a single nf=20 device would carry")
     A("* about 20 times the off-state substrate loss of its 20 separate fingers.")
     A("")
-    A("* Wire loads are estimates until the core is drawn. A unit strap is 10 um of stacked m4/m5,")
-    A("* about 0.15 ohm and 15 fF, and its ground return to the pad ring 0.1 ohm. Every ohm in series")
-    A("* with a ring node costs about 0.2 dB of transmit loss, so the straps stay short and wide.")
-    for n, node in [(1, "na"), (2, "na"), (3, "nb"), (4, "nb")]:
+    A("* Straps, ring buses and ground returns are the drawn kit metal resistors of layout/sw_core.py,")
+    A("* so a C-only extraction keeps them. Every ohm in series with a ring node costs about 0.2 dB")
+    A("* of transmit loss. Wire capacitance comes from the extraction.")
+    for n in (1, 2, 3, 4):
+        node = RING_NODES[n]
+        column = RING_COLUMNS[n]
         A("")
-        A(f"* ring unit {n} at {node}")
-        A(f"Rstrap{n} {node} d{n} 0.15")
-        A(f"Cstrap{n} d{n} vss 15f")
-        A(f"Rreturn{n} s{n} vss 0.1")
+        A(f"* ring unit {n} at {node}, column {column}")
+        A(metal(f"Rbus{n}", node, f"a{n}", "m5" if node == "na" else "m4", RING_BUS_WIDTH, bus_length(column)))
+        A(metal(f"Rstrap{n}", f"a{n}", f"d{n}", "m4", STRAP_WIDTH, strap_length(node)))
+        A(metal(f"Rreturn{n}", f"s{n}", "vss", "m4", RETURN_WIDTH, RETURN_LENGTH))
         if n == 1:
             A(f"* {UNIT_FINGERS * FINGER_WIDTH} um gives 2.0 ohm on, so two units make the 1 ohm node")
         for k in range(1, UNIT_FINGERS + 1):
-            A(finger(f"XMshunt{n}_{k}", f"d{n}", f"g{n}", f"s{n}", "vss", FINGER_WIDTH))
+            A(finger(f"XMshunt{n}_{k}", f"d{n}", f"g{n}", f"s{n}", "vss", FINGER_WIDTH, UNIT_FINGERS))
         if n == 1:
             A("* 7 kohm against 0.6 pF of gate keeps the gate AC-floating when off, tau 4 ns")
         A(f"XRgate{n} gate g{n} vss sky130_fd_pr__res_high_po w={GATE_RES_WIDTH:g} l={UNIT_GATE_RES_LENGTH:g}")
-        A(f"Cgate{n} g{n} vss 3f")
         if n == 1:
-            A("* trim bank 70/140/280 fF, switches scaled with the MIM so off C stays about a quarter of it")
-        for bit, side in enumerate(TRIM_MIM_SIDES):
-            A(f"XCtrim{n}_{bit} d{n} m{n}_{bit} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
-            for k in range(1, TRIM_SWITCH_FINGERS[bit] + 1):
-                A(finger(f"XMtrim{n}_{bit}_{k}", f"m{n}_{bit}", f"t{bit}", "vss", "vss", FINGER_WIDTH))
+            A("* trim bank of unit MIMs, switches scaled with the MIM so off C stays about a quarter of it")
+        for bit, units in enumerate(TRIM_UNITS):
+            for k in range(1, units + 1):
+                A(f"XCtrim{n}_{bit}_{k} d{n} m{n}_{bit} sky130_fd_pr__cap_mim_m3_1 w={TRIM_UNIT_SIDE:g} l={TRIM_UNIT_SIDE:g}")
+            fingers = TRIM_SWITCH_FINGERS[bit]
+            for k in range(1, fingers + 1):
+                A(finger(f"XMtrim{n}_{bit}_{k}", f"m{n}_{bit}", f"t{bit}", "vss", "vss", FINGER_WIDTH, fingers))
 
     A("")
     A(f"* rx shunt 1 at r1, {RX1_FINGERS * FINGER_WIDTH} um for 1.1 ohm")
-    A("Rstrap5 r1 d5 0.1")
-    A("Cstrap5 d5 vss 20f")
-    A("Rreturn5 s5 vss 0.05")
+    A(metal("Rstrap5", "r1", "d5", "m4", STRAP_WIDTH, RX_STRAP_LENGTH))
+    A(metal("Rreturn5", "s5", "vss", "m4", RETURN_WIDTH, RETURN_LENGTH))
     for k in range(1, RX1_FINGERS + 1):
-        A(finger(f"XMshunt5_{k}", "d5", "g5", "s5", "vss", FINGER_WIDTH))
+        A(finger(f"XMshunt5_{k}", "d5", "g5", "s5", "vss", FINGER_WIDTH, RX1_FINGERS))
     A("* 5 kohm, the low end of the range, because the gate C is 1.8 times a unit's")
     A(f"XRgate5 gate g5 vss sky130_fd_pr__res_high_po w={GATE_RES_WIDTH:g} l={RX1_GATE_RES_LENGTH:g}")
-    A("Cgate5 g5 vss 3f")
     A("")
     A("* rx shunt 2 at r2, 50 um for about 16 ohm, which only adds transmit-mode isolation")
-    A("Rstrap6 r2 d6 0.3")
-    A("Cstrap6 d6 vss 5f")
+    A(metal("Rstrap6", "r2", "d6", "m4", STRAP_WIDTH, RX_STRAP_LENGTH))
     for k in range(1, RX2_FINGERS + 1):
-        A(finger(f"XMshunt6_{k}", "d6", "g6", "vss", "vss", RX2_FINGER_WIDTH))
+        A(finger(f"XMshunt6_{k}", "d6", "g6", "vss", "vss", RX2_FINGER_WIDTH, RX2_FINGERS))
     A(f"XRgate6 gate g6 vss sky130_fd_pr__res_high_po w={GATE_RES_WIDTH:g} l={RX2_GATE_RES_LENGTH:g}")
-    A("Cgate6 g6 vss 2f")
     A(".ends sw_core")
     return "\n".join(L)
 
