@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic synth test pytest logic-test signoff top datasheet plots clean
+.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots clean
 
 all: logic
 
@@ -28,6 +28,14 @@ build/logic/cal_fsm_synth.v: rtl/cal_fsm.sv synth/cal_fsm.ys
 	mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log -c synth/cal_fsm.ys > /dev/null
 
+# the drawn core, with KLayout's Python ($PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PYTHON) layout/sw_core.py build/layout/sw_core.gds
+
+layout-image: layout
+	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/sw_core.gds doc/img/sw_core_layout.png
+
 synth: build/logic/cal_fsm_synth.v
 	$(PYTHON) -m arbmeas.logic_current
 
@@ -40,8 +48,12 @@ pytest:
 logic-test:
 	bash tests/logic/run.sh
 
-signoff: logic
-	signoff run $(CONFIG)
+# every configuration in signoff/, the locked limits aside
+signoff: logic layout
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # main job: the whole IP calibrating at tt, nominal draw
 top: logic

@@ -28,11 +28,11 @@ RING_COLUMNS = {1: 0, 3: 1, 4: 2, 2: 3}
 RING_NODES = {1: "na", 2: "na", 3: "nb", 4: "nb"}
 
 # straps, buses and returns, um
-RING_BUS_WIDTH = 16
+RING_BUS_WIDTH = 20
 BUS_GAP = 4
 BUS_CLEARANCE = 2
 PIN_WIDTH = 8
-STRAP_WIDTH = 8
+STRAP_WIDTH = 9
 RX_STRAP_LENGTH = 3
 RETURN_WIDTH = 8
 RETURN_LENGTH = 2
@@ -111,6 +111,11 @@ def bus_length(column):
     return abs(strap_x(column) - pin_x()) - (PIN_WIDTH + STRAP_WIDTH) / 2
 
 
+def strap_layer(node):
+    # na climbs past the nb bus, so its strap is on the thicker metal
+    return "m5" if node == "na" else "m4"
+
+
 def strap_length(node):
     return bus_bottom(node) - drain_top()
 
@@ -153,7 +158,7 @@ def netlist():
         A("")
         A(f"* ring unit {n} at {node}, column {column}")
         A(metal(f"Rbus{n}", node, f"a{n}", "m5" if node == "na" else "m4", RING_BUS_WIDTH, bus_length(column)))
-        A(metal(f"Rstrap{n}", f"a{n}", f"d{n}", "m4", STRAP_WIDTH, strap_length(node)))
+        A(metal(f"Rstrap{n}", f"a{n}", f"d{n}", strap_layer(node), STRAP_WIDTH, strap_length(node)))
         A(metal(f"Rreturn{n}", f"s{n}", "vss", "m4", RETURN_WIDTH, RETURN_LENGTH))
         if n == 1:
             A(f"* {UNIT_FINGERS * FINGER_WIDTH} um gives 2.0 ohm on, so two units make the 1 ohm node")

@@ -125,6 +125,13 @@ def tap(d, x, width):
     d.box("met1", x + 0.1, SOURCE_BAR[1] - 0.5, x + 0.4, width)
 
 
+def lone_tap(d, x, width):
+    # a tap with its own way down to the ground bus
+    tap(d, x, width)
+    d.stack(x, SOURCE_BAR[0], x + 0.5, SOURCE_BAR[1])
+    d.box("met4", x, SOURCE_BAR[0] - core.RETURN_LENGTH, x + 0.5, SOURCE_BAR[0])
+
+
 def gate_resistor(d, x, length):
     """A res_high_po of GATE_RES_WIDTH with its top contact at GATE_RES_TOP.
 
@@ -211,30 +218,31 @@ def ring_unit(d, n):
         bar = (min(centres[0] - 0.3, switch - 0.3), max(centres[-1] + 0.3, switch + 0.9))
         d.stack(bar[0], width + 0.5, bar[1], width + 0.5 + core.DRAIN_BAR, top="met3")
         d.box("met3", x, width + 0.5, x + block, core.bank_bottom())
-        switch_right = max(switch_right, centres[-1] + 0.115)
+        switch_right = switch + core.device_width(count) + 0.8
+        tap(d, switch_right, width)
+        switch_right += 0.5
         x += block + core.BIT_SPACE
     d.stack(tap_x, SOURCE_BAR[0], switch_right, SOURCE_BAR[1])
     d.box("met4", tap_x, -VSS_BUS - core.RETURN_LENGTH + SOURCE_BAR[0] + 0.0, switch_right, SOURCE_BAR[0])
 
-    # strap up to the bus of its node
+    # strap up to the bus of its node, the landing under it and the bus to the pin
     strap = core.strap_x(column)
     half = core.STRAP_WIDTH / 2
     top = core.bus_bottom(node)
-    d.box("met4", strap - half, core.drain_top(), strap + half, top)
-    d.box("rm4", strap - half, core.drain_top(), strap + half, top)
+    metal, marker = ("met5", "rm5") if core.strap_layer(node) == "m5" else ("met4", "rm4")
+    if metal == "met5":
+        d.box("met5", strap - half, width + 0.5 + core.DRAIN_BAR, strap + half, core.drain_top())
+        d.cuts("via4", strap - half, width + 0.5 + core.DRAIN_BAR, strap + half, core.drain_top())
+    d.box(metal, strap - half, core.drain_top(), strap + half, top)
+    d.box(marker, strap - half, core.drain_top(), strap + half, top)
     band = (top, top + core.RING_BUS_WIDTH)
-    d.box("met4", strap - half, band[0], strap + half, band[1])
     toward = 1 if strap < core.pin_x() else -1
     near = strap + toward * half
     far = core.pin_x() - toward * core.PIN_WIDTH / 2
-    if node == "na":
-        d.box("met5", strap - half, band[0], strap + half, band[1])
-        d.cuts("via4", strap - half, band[0], strap + half, band[1])
-        d.box("met5", near, band[0], far, band[1])
-        d.box("rm5", near, band[0], far, band[1])
-    else:
-        d.box("met4", near, band[0], far, band[1])
-        d.box("rm4", near, band[0], far, band[1])
+    metal, marker = ("met5", "rm5") if node == "na" else ("met4", "rm4")
+    d.box(metal, strap - half, band[0], strap + half, band[1])
+    d.box(metal, near, band[0], far, band[1])
+    d.box(marker, near, band[0], far, band[1])
 
 
 def trim_bit(d, bit, units, x, block):
@@ -256,7 +264,8 @@ def rx_shunts(d):
     origin = 4 * core.column_pitch()
     width = core.FINGER_WIDTH
 
-    # rx shunt 1 with its return
+    # rx shunt 1 with its return, taps on both sides
+    lone_tap(d, origin - 1.5, width)
     left, right = shunt(d, origin + core.SHUNT_OFFSET, core.RX1_FINGERS, width, core.RX1_GATE_RES_LENGTH)
     centre = (left + right) / 2
     d.stack(left, SOURCE_BAR[0], right, SOURCE_BAR[1])
@@ -271,6 +280,9 @@ def rx_shunts(d):
     tall = core.RX2_FINGER_WIDTH
     left, right = shunt(d, x0, core.RX2_FINGERS, tall, core.RX2_GATE_RES_LENGTH, source_bar_right=x0 + core.device_width(core.RX2_FINGERS) + 1.5)
     tap(d, right + 1.0, tall)
+    rx1_tap = x0 - core.GATE_RES_OFFSET - core.SHUNT_OFFSET + 1.0
+    tap(d, rx1_tap, width)
+    d.box("met1", rx1_tap, SOURCE_BAR[0], left, SOURCE_BAR[1])
     d.stack(left, SOURCE_BAR[0], right + 1.5, SOURCE_BAR[1])
     d.box("met4", left, SOURCE_BAR[0] - core.RETURN_LENGTH, right + 1.5, SOURCE_BAR[0])
     rx_strap(d, "r2", (left + right) / 2, tall)
