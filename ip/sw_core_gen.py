@@ -28,11 +28,13 @@ RING_COLUMNS = {1: 0, 3: 1, 4: 2, 2: 3}
 RING_NODES = {1: "na", 2: "na", 3: "nb", 4: "nb"}
 
 # straps, buses and returns, um
-RING_BUS_WIDTH = 20
+RING_BUS_WIDTH = 24
 BUS_GAP = 4
 BUS_CLEARANCE = 2
 PIN_WIDTH = 8
-STRAP_WIDTH = 9
+STRAP_WIDTH = 12
+STRAP_INSET = 1
+RX_STRAP_WIDTH = 8
 RX_STRAP_LENGTH = 3
 RETURN_WIDTH = 8
 RETURN_LENGTH = 2
@@ -84,8 +86,8 @@ def column_pitch():
 
 
 def strap_x(column):
-    # strap centre, over the unit's shunt
-    return column * column_pitch() + SHUNT_OFFSET + device_width(UNIT_FINGERS) / 2
+    # strap centre, over the unit's gate resistor and shunt
+    return column * column_pitch() + STRAP_INSET + STRAP_WIDTH / 2
 
 
 def pin_x():
@@ -178,7 +180,7 @@ def netlist():
 
     A("")
     A(f"* rx shunt 1 at r1, {RX1_FINGERS * FINGER_WIDTH} um for 1.1 ohm")
-    A(metal("Rstrap5", "r1", "d5", "m4", STRAP_WIDTH, RX_STRAP_LENGTH))
+    A(metal("Rstrap5", "r1", "d5", "m4", RX_STRAP_WIDTH, RX_STRAP_LENGTH))
     A(metal("Rreturn5", "s5", "vss", "m4", RETURN_WIDTH, RETURN_LENGTH))
     for k in range(1, RX1_FINGERS + 1):
         A(finger(f"XMshunt5_{k}", "d5", "g5", "s5", "vss", FINGER_WIDTH, RX1_FINGERS))
@@ -186,7 +188,7 @@ def netlist():
     A(f"XRgate5 gate g5 vss sky130_fd_pr__res_high_po w={GATE_RES_WIDTH:g} l={RX1_GATE_RES_LENGTH:g}")
     A("")
     A("* rx shunt 2 at r2, 50 um for about 16 ohm, which only adds transmit-mode isolation")
-    A(metal("Rstrap6", "r2", "d6", "m4", STRAP_WIDTH, RX_STRAP_LENGTH))
+    A(metal("Rstrap6", "r2", "d6", "m4", RX_STRAP_WIDTH, RX_STRAP_LENGTH))
     for k in range(1, RX2_FINGERS + 1):
         A(finger(f"XMshunt6_{k}", "d6", "g6", "vss", "vss", RX2_FINGER_WIDTH, RX2_FINGERS))
     A(f"XRgate6 gate g6 vss sky130_fd_pr__res_high_po w={GATE_RES_WIDTH:g} l={RX2_GATE_RES_LENGTH:g}")

@@ -16,7 +16,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "rm4": (71, 13), "rm5": (72, 13),
 }
-PINS = {"met2": ((69, 16), (69, 5)), "met4": ((71, 16), (71, 5)), "met5": ((72, 16), (72, 5))}
+PINS = {"met2": ((69, 16), (69, 5)), "met3": ((70, 16), (70, 5)), "met4": ((71, 16), (71, 5)), "met5": ((72, 16), (72, 5))}
 
 # cut size, cut space and least enclosure of each via
 CUTS = {
@@ -27,8 +27,8 @@ STACK = [("met1", "via1"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
 
 # fixed heights below and above the diffusion, um
 GATE_BAR = (-0.6, -0.25)
-TRIM_LINES = [(-1.4, -0.9), (-2.4, -1.9), (-3.4, -2.9)]
-SOURCE_BAR = (-6.0, -4.0)
+SOURCE_BAR = (-2.85, -0.85)
+TRIM_LINES = [(-3.6, -3.1), (-4.6, -4.1), (-5.6, -5.1)]
 VSS_BUS = 8
 GATE_RES_TOP = core.FINGER_WIDTH - 1
 
@@ -82,7 +82,7 @@ def fingers(d, x0, count, width, bar_left):
     """An nfet of count fingers with its diffusion from x0 at y 0. Returns the strip centres.
 
     The gates join in a poly bar below the diffusion, whose li runs left to bar_left. Even strips
-    are sources and run down on met1, odd strips are drains and run up.
+    are sources and run down, odd strips are drains and run up, each on met1 and met2 in parallel.
     """
     strip, pitch = core.strip(), core.FINGER_PITCH
     right = x0 + core.device_width(count)
@@ -107,7 +107,9 @@ def fingers(d, x0, count, width, bar_left):
         d.box("li", centre - 0.085, 0.02, centre + 0.085, width - 0.02)
         d.cuts("mcon", centre - 0.085, 0.1, centre + 0.085, width - 0.1, inset=0.0)
         low, high = (SOURCE_BAR[1] - 0.5, width) if k % 2 == 0 else (0, width + 1.0)
-        d.box("met1", centre - 0.115, low, centre + 0.115, high)
+        d.box("met1", centre - 0.15, low, centre + 0.15, high)
+        d.box("met2", centre - 0.15, low, centre + 0.15, high)
+        d.cuts("via1", centre - 0.15, 0.1, centre + 0.15, width - 0.1, inset=0.075)
     return centres
 
 
@@ -165,7 +167,10 @@ def gate_resistor(d, x, length):
 
 
 def gate_line_contact(d, x, y):
+    # met2 is taken by the finger strips, so the gate line is on met3
     d.cuts("via1", x - 0.2, y - 0.5, x + 0.2, y + 0.5, inset=0.1)
+    d.box("met2", x - 0.35, y - 0.5, x + 0.35, y + 0.5)
+    d.cuts("via2", x - 0.35, y - 0.5, x + 0.35, y + 0.5, inset=0.1)
 
 
 def shunt(d, x0, count, width, length, source_bar_right=None):
@@ -196,7 +201,7 @@ def ring_unit(d, n):
           centre + core.RETURN_WIDTH / 2, SOURCE_BAR[0])
     bank_left = right + core.BANK_OFFSET
     bank_right = bank_left + core.bank_width()
-    d.box("met4", left, width + 0.5, bank_right, core.drain_top())
+    d.box("met4", origin + core.STRAP_INSET, width + 0.5, bank_right, core.drain_top())
 
     # trim bank and its switches, one block of bottom plate a bit
     tap_x = right + 1.0
@@ -211,10 +216,14 @@ def ring_unit(d, n):
         if switch - 1.0 < x:
             raise SystemExit(f"trim switch of bit {bit} is wider than its bank block")
         centres = fingers(d, switch, count, width, switch - 0.9)
+
+        # gate on li under the source bar, down to its trim line
         jog = switch - 0.75
-        d.box("mcon", jog - 0.085, -0.51, jog + 0.085, -0.34)
-        d.box("met1", jog - 0.15, TRIM_LINES[bit][0], jog + 0.15, -0.28)
-        d.cuts("via1", jog - 0.15, TRIM_LINES[bit][0], jog + 0.15, TRIM_LINES[bit][1], inset=0.075)
+        line = TRIM_LINES[bit]
+        d.box("li", jog - 0.115, line[0], jog + 0.115, GATE_BAR[1])
+        d.box("mcon", jog - 0.085, sum(line) / 2 - 0.085, jog + 0.085, sum(line) / 2 + 0.085)
+        d.box("met1", jog - 0.15, line[0], jog + 0.15, line[1])
+        d.cuts("via1", jog - 0.15, line[0], jog + 0.15, line[1], inset=0.075)
         bar = (min(centres[0] - 0.3, switch - 0.3), max(centres[-1] + 0.3, switch + 0.9))
         d.stack(bar[0], width + 0.5, bar[1], width + 0.5 + core.DRAIN_BAR, top="met3")
         d.box("met3", x, width + 0.5, x + block, core.bank_bottom())
@@ -228,6 +237,8 @@ def ring_unit(d, n):
     # strap up to the bus of its node, the landing under it and the bus to the pin
     strap = core.strap_x(column)
     half = core.STRAP_WIDTH / 2
+    if strap + half + 1.5 > bank_left:
+        raise SystemExit("the strap runs into the trim bank")
     top = core.bus_bottom(node)
     metal, marker = ("met5", "rm5") if core.strap_layer(node) == "m5" else ("met4", "rm4")
     if metal == "met5":
@@ -290,7 +301,7 @@ def rx_shunts(d):
 
 
 def rx_strap(d, name, centre, width):
-    half = core.STRAP_WIDTH / 2
+    half = core.RX_STRAP_WIDTH / 2
     low = width + 0.5 + core.DRAIN_BAR
     d.box("met4", centre - half, width + 0.5, centre + half, low)
     d.box("met4", centre - half, low, centre + half, low + core.RX_STRAP_LENGTH)
@@ -312,7 +323,7 @@ def draw():
         d.pin(node, "met5" if node == "na" else "met4", pin - core.PIN_WIDTH / 2, low,
               pin + core.PIN_WIDTH / 2, low + core.RING_BUS_WIDTH)
     gate_y = GATE_RES_TOP - 1.04
-    d.pin("gate", "met2", 0, gate_y - 0.5, right, gate_y + 0.5)
+    d.pin("gate", "met3", 0, gate_y - 0.5, right, gate_y + 0.5)
     for bit, (low, high) in enumerate(TRIM_LINES):
         d.pin(f"t{bit}", "met2", 0, low, 4 * core.column_pitch(), high)
     bus_top = SOURCE_BAR[0] - core.RETURN_LENGTH
