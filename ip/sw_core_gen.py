@@ -113,6 +113,10 @@ def bus_length(column):
     return abs(strap_x(column) - pin_x()) - (PIN_WIDTH + STRAP_WIDTH) / 2
 
 
+def bus_layer(node):
+    return "m5" if node == "na" else "m4"
+
+
 def strap_layer(node):
     # na climbs past the nb bus, so its strap is on the thicker metal
     return "m5" if node == "na" else "m4"
@@ -159,7 +163,7 @@ def netlist():
         column = RING_COLUMNS[n]
         A("")
         A(f"* ring unit {n} at {node}, column {column}")
-        A(metal(f"Rbus{n}", node, f"a{n}", "m5" if node == "na" else "m4", RING_BUS_WIDTH, bus_length(column)))
+        A(metal(f"Rbus{n}", node, f"a{n}", bus_layer(node), RING_BUS_WIDTH, bus_length(column)))
         A(metal(f"Rstrap{n}", f"a{n}", f"d{n}", strap_layer(node), STRAP_WIDTH, strap_length(node)))
         A(metal(f"Rreturn{n}", f"s{n}", "vss", "m4", RETURN_WIDTH, RETURN_LENGTH))
         if n == 1:

@@ -185,6 +185,13 @@ def shunt(d, x0, count, width, length, source_bar_right=None):
     return x0, right
 
 
+def ground_return(d, centre):
+    # from the source bar's landing down to the ground bus
+    low = SOURCE_BAR[0] - core.RETURN_LENGTH
+    for layer in ("met4", "rm4"):
+        d.box(layer, centre - core.RETURN_WIDTH / 2, low, centre + core.RETURN_WIDTH / 2, SOURCE_BAR[0])
+
+
 def ring_unit(d, n):
     column = core.RING_COLUMNS[n]
     node = core.RING_NODES[n]
@@ -195,10 +202,7 @@ def ring_unit(d, n):
     # source, its return and the drain plate
     centre = (left + right) / 2
     d.stack(left, SOURCE_BAR[0], right, SOURCE_BAR[1])
-    d.box("met4", centre - core.RETURN_WIDTH / 2, SOURCE_BAR[0] - core.RETURN_LENGTH,
-          centre + core.RETURN_WIDTH / 2, SOURCE_BAR[0])
-    d.box("rm4", centre - core.RETURN_WIDTH / 2, SOURCE_BAR[0] - core.RETURN_LENGTH,
-          centre + core.RETURN_WIDTH / 2, SOURCE_BAR[0])
+    ground_return(d, centre)
     bank_left = right + core.BANK_OFFSET
     bank_right = bank_left + core.bank_width()
     d.box("met4", origin + core.STRAP_INSET, width + 0.5, bank_right, core.drain_top())
@@ -232,7 +236,7 @@ def ring_unit(d, n):
         switch_right += 0.5
         x += block + core.BIT_SPACE
     d.stack(tap_x, SOURCE_BAR[0], switch_right, SOURCE_BAR[1])
-    d.box("met4", tap_x, -VSS_BUS - core.RETURN_LENGTH + SOURCE_BAR[0] + 0.0, switch_right, SOURCE_BAR[0])
+    d.box("met4", tap_x, SOURCE_BAR[0] - core.RETURN_LENGTH - VSS_BUS, switch_right, SOURCE_BAR[0])
 
     # strap up to the bus of its node, the landing under it and the bus to the pin
     strap = core.strap_x(column)
@@ -240,7 +244,7 @@ def ring_unit(d, n):
     if strap + half + 1.5 > bank_left:
         raise SystemExit("the strap runs into the trim bank")
     top = core.bus_bottom(node)
-    metal, marker = ("met5", "rm5") if core.strap_layer(node) == "m5" else ("met4", "rm4")
+    metal, marker = {"m4": ("met4", "rm4"), "m5": ("met5", "rm5")}[core.strap_layer(node)]
     if metal == "met5":
         d.box("met5", strap - half, width + 0.5 + core.DRAIN_BAR, strap + half, core.drain_top())
         d.cuts("via4", strap - half, width + 0.5 + core.DRAIN_BAR, strap + half, core.drain_top())
@@ -250,7 +254,7 @@ def ring_unit(d, n):
     toward = 1 if strap < core.pin_x() else -1
     near = strap + toward * half
     far = core.pin_x() - toward * core.PIN_WIDTH / 2
-    metal, marker = ("met5", "rm5") if node == "na" else ("met4", "rm4")
+    metal, marker = {"m4": ("met4", "rm4"), "m5": ("met5", "rm5")}[core.bus_layer(node)]
     d.box(metal, strap - half, band[0], strap + half, band[1])
     d.box(metal, near, band[0], far, band[1])
     d.box(marker, near, band[0], far, band[1])
@@ -280,16 +284,14 @@ def rx_shunts(d):
     left, right = shunt(d, origin + core.SHUNT_OFFSET, core.RX1_FINGERS, width, core.RX1_GATE_RES_LENGTH)
     centre = (left + right) / 2
     d.stack(left, SOURCE_BAR[0], right, SOURCE_BAR[1])
-    d.box("met4", centre - core.RETURN_WIDTH / 2, SOURCE_BAR[0] - core.RETURN_LENGTH,
-          centre + core.RETURN_WIDTH / 2, SOURCE_BAR[0])
-    d.box("rm4", centre - core.RETURN_WIDTH / 2, SOURCE_BAR[0] - core.RETURN_LENGTH,
-          centre + core.RETURN_WIDTH / 2, SOURCE_BAR[0])
+    ground_return(d, centre)
     rx_strap(d, "r1", centre, width)
 
     # rx shunt 2, sources straight to vss beside a tap
     x0 = right + core.SHUNT_OFFSET + core.GATE_RES_OFFSET
     tall = core.RX2_FINGER_WIDTH
-    left, right = shunt(d, x0, core.RX2_FINGERS, tall, core.RX2_GATE_RES_LENGTH, source_bar_right=x0 + core.device_width(core.RX2_FINGERS) + 1.5)
+    bar_right = x0 + core.device_width(core.RX2_FINGERS) + 1.5
+    left, right = shunt(d, x0, core.RX2_FINGERS, tall, core.RX2_GATE_RES_LENGTH, source_bar_right=bar_right)
     tap(d, right + 1.0, tall)
     rx1_tap = x0 - core.GATE_RES_OFFSET - core.SHUNT_OFFSET + 1.0
     tap(d, rx1_tap, width)
@@ -320,7 +322,7 @@ def draw():
     pin = core.pin_x()
     for node in ("na", "nb"):
         low = core.bus_bottom(node)
-        d.pin(node, "met5" if node == "na" else "met4", pin - core.PIN_WIDTH / 2, low,
+        d.pin(node, {"m4": "met4", "m5": "met5"}[core.bus_layer(node)], pin - core.PIN_WIDTH / 2, low,
               pin + core.PIN_WIDTH / 2, low + core.RING_BUS_WIDTH)
     gate_y = GATE_RES_TOP - 1.04
     d.pin("gate", "met3", 0, gate_y - 0.5, right, gate_y + 0.5)
