@@ -29,7 +29,7 @@ build/logic/cal_fsm_synth.v: rtl/cal_fsm.sv synth/cal_fsm.ys
 	yosys -q -l build/logic/yosys.log -c synth/cal_fsm.ys > /dev/null
 
 # the drawn core, with KLayout's Python ($PYTHON_EXE)
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 layout:
 	$(KLAYOUT_PYTHON) layout/sw_core.py build/layout/sw_core.gds
 
