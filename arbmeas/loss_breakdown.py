@@ -74,7 +74,7 @@ def fixtures(generator, bits):
 
     lines.append("vfix_shunt fs_d 0 dc 0 ac 1")
     for k in range(1, generator.UNIT_FINGERS + 1):
-        lines.append(finger(f"xfs_{k}", "fs_d", "fs_g", "0", "0", width))
+        lines.append(finger(f"xfs_{k}", "fs_d", "fs_g", "0", "0", width, generator.UNIT_FINGERS))
     lines.append(f"xfs_rg 0 fs_g 0 sky130_fd_pr__res_high_po w={generator.GATE_RES_WIDTH:g} l={generator.UNIT_GATE_RES_LENGTH:g}")
 
     for bit, on in enumerate(bits):
@@ -83,16 +83,17 @@ def fixtures(generator, bits):
         for unit in range(1, generator.TRIM_UNITS[bit] + 1):
             side = generator.TRIM_UNIT_SIDE
             lines.append(f"xft{bit}_c{unit} ft{bit}_d ft{bit}_m sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}")
-        for k in range(1, generator.TRIM_SWITCH_FINGERS[bit] + 1):
-            lines.append(finger(f"xft{bit}_{k}", f"ft{bit}_m", f"ft{bit}_g", "0", "0", width))
+        fingers = generator.TRIM_SWITCH_FINGERS[bit]
+        for k in range(1, fingers + 1):
+            lines.append(finger(f"xft{bit}_{k}", f"ft{bit}_m", f"ft{bit}_g", "0", "0", width, fingers))
 
     lines.append("vfix_rx1 fr1_d 0 dc 0 ac 1")
     for k in range(1, generator.RX1_FINGERS + 1):
-        lines.append(finger(f"xfr1_{k}", "fr1_d", "fr1_g", "0", "0", width))
+        lines.append(finger(f"xfr1_{k}", "fr1_d", "fr1_g", "0", "0", width, generator.RX1_FINGERS))
     lines.append(f"xfr1_rg 0 fr1_g 0 sky130_fd_pr__res_high_po w={generator.GATE_RES_WIDTH:g} l={generator.RX1_GATE_RES_LENGTH:g}")
     lines.append("vfix_rx2 fr2_d 0 dc 0 ac 1")
     for k in range(1, generator.RX2_FINGERS + 1):
-        lines.append(finger(f"xfr2_{k}", "fr2_d", "fr2_g", "0", "0", generator.RX2_FINGER_WIDTH))
+        lines.append(finger(f"xfr2_{k}", "fr2_d", "fr2_g", "0", "0", generator.RX2_FINGER_WIDTH, generator.RX2_FINGERS))
     lines.append(f"xfr2_rg 0 fr2_g 0 sky130_fd_pr__res_high_po w={generator.GATE_RES_WIDTH:g} l={generator.RX2_GATE_RES_LENGTH:g}")
     return lines
 
