@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings clean
+.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings breakdown clean
 
 all: logic
 
@@ -75,22 +75,34 @@ plots:
 
 # receive-mode spread over corners, single factors and crossings, a few seconds a case
 CROSSINGS := benches/crossings.toml
+JOBS ?= 2
 MAIN_CORNERS := tt,ss_cold,ss_hot,ff_hot
 EXTRA_CORNERS := tt_mim_high,tt_mim_low,ss_nominal_mim,ff_nominal_mim,tt_cold,tt_hot,ff_hot_low_supply,ss_cold_mim_low,ss_hot_mim_low,ff_hot_mim_high,ff_cold
 SPREAD_DOC ?= doc/spread-table.md
 SPREAD_HEADING ?= Spread table
-spread:
-	signoff sim $(CONFIG) sparam_rx --corner $(MAIN_CORNERS) -j 2 --out build/spread/corners
-	signoff sim $(CROSSINGS) sparam_rx --corner $(EXTRA_CORNERS) -j 2 --out build/spread/extra
+spread: layout
+	signoff sim $(CONFIG) sparam_rx --corner $(MAIN_CORNERS) -j $(JOBS) --out build/spread/corners
+	signoff sim $(CROSSINGS) sparam_rx --corner $(EXTRA_CORNERS) -j $(JOBS) --out build/spread/extra
 	$(PYTHON) -m arbmeas.spread --date $$(date -u +%F) --output $(SPREAD_DOC) --heading "$(SPREAD_HEADING)" \
 		--command "make spread SPREAD_DOC=$(SPREAD_DOC)" \
 		--runs $(CONFIG) build/spread/corners/spec/sparam_rx \
 		--runs $(CROSSINGS) build/spread/extra/spec/sparam_rx
 
-# each block's shortest bench at the crossings, outside CI (results in doc/crossings.md)
+# RF benches at the crossings, outside CI (results in doc/crossings.md)
 CROSSING_CORNERS := ss_cold_mim_low,ff_hot_low_supply,ss_hot_mim_low,ff_hot_mim_high,ff_cold
-crossings: logic
-	signoff sim $(CROSSINGS) sparam_rx sparam_tx compression switching threshold --corner $(CROSSING_CORNERS) -j 2 --out build/crossings
+crossings: logic layout
+	signoff sim $(CROSSINGS) sparam_rx sparam_tx compression switching --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+	$(PYTHON) -m arbmeas.crossings build/crossings --date $$(date -u +%F) --output doc/crossings.md \
+		--command "make crossings"
+
+# receive-loss breakdown by element at ss_hot and the code the calibration applies there
+BREAKDOWN_CORNER ?= ss_hot
+BREAKDOWN_CODE ?= 1
+breakdown: layout
+	signoff sim $(CONFIG) sparam_rx --corner $(BREAKDOWN_CORNER) --out build/breakdown
+	$(PYTHON) -m arbmeas.loss_breakdown build/breakdown/spec/sparam_rx/$(BREAKDOWN_CORNER) \
+		--code $(BREAKDOWN_CODE) --case $(BREAKDOWN_CORNER) --date $$(date -u +%F) \
+		--command "make breakdown" --output doc/loss-breakdown.md
 
 clean:
 	rm -rf build
