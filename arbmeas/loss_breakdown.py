@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from arbmeas.spread import circuits_revision
+
 FREQUENCY = 2.45e9
 PORT_OHMS = 50.0
 SOURCE_VOLTS = 2.0
@@ -247,7 +249,7 @@ def groups(result):
     return table
 
 
-def markdown(result, case, code, frequency, command, date):
+def markdown(result, case, code, frequency, command, date, revision):
     available = result["available"]
     loss_db = -10 * math.log10(result["rx"] / available)
     table = groups(result)
@@ -258,7 +260,7 @@ def markdown(result, case, code, frequency, command, date):
         f"# Receive-loss breakdown at {case}, code {code}, {frequency / 1e9:g} GHz",
         "",
         f"Receive mode at {frequency / 1e9:g} GHz, the antenna driven from 50 ohm and both other ports at 50 ohm. "
-        f"Made by `{command}` on {date}. The receive loss is {loss_db:.3f} dB. "
+        f"Made by `{command}` on {date} with the circuits of {revision}. The receive loss at this frequency is {loss_db:.3f} dB. "
         "Each element's share of the lost power is given in dB of that loss, so the shares add up to it. "
         "Coil and port powers come from node voltages, the core's and the taps' from sense sources in series with them. "
         "The core is split by driving each of its elements alone (the real part of its admittance) at the node voltage of the full run, "
@@ -304,7 +306,7 @@ def main(argv=None):
 
     result = breakdown(read_vectors(data), coil_values(deck))
     with open(args.output, "w") as handle:
-        handle.write(markdown(result, args.case, args.code, args.frequency, args.command, args.date))
+        handle.write(markdown(result, args.case, args.code, args.frequency, args.command, args.date, circuits_revision()))
     return 0
 
 

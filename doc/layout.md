@@ -14,11 +14,11 @@ The picture was made by `make layout-image` on 2026-12-23 from the commit that a
 
 ## Floorplan
 
-The core is 223 by 104 um. Four ring columns on a 48 um pitch hold the ring units in the order 1, 3, 4, 2, so the na units sit at the ends and the nb units in the middle (A-B-B-A). The two nodes then see trim banks with the same centroid, and a gradient across the core moves both by the same amount. Rx shunt 1 and rx shunt 2 sit to the right of the ring, and the ground bus runs along the bottom of the whole core.
+The core is 247 by 107 um. Four ring columns on a 54 um pitch hold the ring units in the order 1, 3, 4, 2, so the na units sit at the ends and the nb units in the middle (A-B-B-A). The two nodes then see trim banks with the same centroid, and a gradient across the core moves both by the same amount. Rx shunt 1 and rx shunt 2 sit to the right of the ring, and the ground bus runs along the bottom of the whole core.
 
 Each ring column has, from left to right, the gate resistor, the shunt (20 fingers of 20 um on a 0.48 um pitch), a tap, and the three trim switches under their banks. Going up a column there is the ground bus, the return, the source bar, the shunt, the drain plate on met4 that also carries the banks' top plates, the banks, and then the strap up to the node's bus. The nb bus runs on met4 between the two middle columns, and the na bus runs on met5 above it across the whole ring, so the two nodes never overlap.
 
-A trim bit is built from `TRIM_UNITS[bit]` unit MIMs of side `TRIM_UNIT_SIDE`, two rows high, on one met3 bottom plate that runs down to the bit's switch. Bits are 1.5 um apart so that a MIM never comes within 1.34 um of another bit's plate (capm.11). The column pitch, the bank and the strap lengths are all computed from these constants, so the drawing follows a larger trim step without edits. Scratch copies with a unit side of 7.07 and 7.5 um and with (2, 3, 6) units passed both rule decks and LVS.
+A trim bit is built from `TRIM_UNITS[bit]` unit MIMs of side `TRIM_UNIT_SIDE`, two rows high, on one met3 bottom plate that runs down to the bit's switch. Bits are 1.5 um apart so that a MIM never comes within 1.34 um of another bit's plate (capm.11). The column pitch, the bank and the strap lengths are all computed from these constants, so the drawing follows a larger trim step without edits. The trim step is now 115 fF a unit (7.43 um), so bit 0 adds 230 fF to a node, with 2, 4 and 8 switch fingers for bits 0 to 2. That took the column pitch from 48 to 54 um and lengthened the na bus and straps.
 
 | Layer | Use |
 |---|---|
@@ -34,10 +34,10 @@ A C-only extraction drops metal resistance, and an ohm in series with a ring nod
 
 | Resistor | Layer | w (um) | l (um) | About, at tt (ohm) |
 |---|---|---|---|---|
-| Rbus1, Rbus2 (na) | met5 | 24 | 62 | 0.071 |
-| Rstrap1, Rstrap2 (na) | met5 | 12 | 41.78 | 0.096 |
-| Rbus3, Rbus4 (nb) | met4 | 24 | 14 | 0.027 |
-| Rstrap3, Rstrap4 (nb) | met4 | 12 | 13.78 | 0.053 |
+| Rbus1, Rbus2 (na) | met5 | 24 | 71 | 0.081 |
+| Rstrap1, Rstrap2 (na) | met5 | 12 | 45.1 | 0.103 |
+| Rbus3, Rbus4 (nb) | met4 | 24 | 17 | 0.033 |
+| Rstrap3, Rstrap4 (nb) | met4 | 12 | 17.1 | 0.066 |
 | Rreturn1 to Rreturn5 | met4 | 8 | 2 | 0.012 |
 | Rstrap5 (r1), Rstrap6 (r2) | met4 | 8 | 3 | 0.017 |
 
