@@ -79,7 +79,7 @@ JOBS ?= 2
 MAIN_CORNERS := tt,ss_cold,ss_hot,ff_hot
 EXTRA_CORNERS := tt_mim_high,tt_mim_low,ss_nominal_mim,ff_nominal_mim,tt_cold,tt_hot,ff_hot_low_supply,ss_cold_mim_low,ss_hot_mim_low,ff_hot_mim_high,ff_cold
 SPREAD_DOC ?= doc/spread-table.md
-SPREAD_HEADING ?= Spread table
+SPREAD_HEADING ?= Spread table on the extracted core
 spread: layout
 	signoff sim $(CONFIG) sparam_rx --corner $(MAIN_CORNERS) -j $(JOBS) --out build/spread/corners
 	signoff sim $(CROSSINGS) sparam_rx --corner $(EXTRA_CORNERS) -j $(JOBS) --out build/spread/extra
