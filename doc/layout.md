@@ -58,29 +58,32 @@ The na straps are on met5 because they climb past the nb bus. Note that signoff'
 
 signoff/sw_core.toml is the core's own configuration (kind analog, corners tt, ss_hot and ff_cold). It asks for zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on the extracted core: the DC resistance from na or nb to ground in transmit mode, which must stay under the ring budget's 1.5 ohm. Its planted fault (tests/faults/trim_via_missing.patch) leaves via2 out of every trim switch's drain stack, which LVS must catch. In signoff/arbringswitch.toml the core has its `layout` key, so every RF row runs on the extracted core instead of the schematic and its estimated wire loads.
 
-| Run, 2026-12-23 | tt | ss_hot | ff_cold |
+| Run, 2026-12-23, commit 258f92c | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| core.ring_ohm (at most 1.5 ohm) | 1.038 | 1.457 | 0.617 |
-| core.na_ohm | 1.038 | 1.457 | 0.617 |
-| core.nb_ohm | 0.994 | 1.394 | 0.590 |
+| core.ring_ohm (at most 1.5 ohm) | 1.047 | 1.470 | 0.623 |
+| core.na_ohm | 1.047 | 1.470 | 0.623 |
+| core.nb_ohm | 1.003 | 1.407 | 0.597 |
 | core.r1_ohm | 1.083 | 1.520 | 0.641 |
 
-These come from `signoff sim signoff/sw_core.toml core --corner CORNER`. The DRC decks were run by hand on build/layout/sw_core.gds with the same switches that signoff uses, and gave no marker. LVS matched in `signoff extract signoff/sw_core.toml sw_core`, which also showed the planted fault as a mismatch in a patched copy. `signoff run` was not run on this configuration here.
+These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_cold`. The longer na bus and straps of the larger trim bank cost about 0.01 ohm at ss_hot, which leaves 0.03 ohm of margin there. `signoff run signoff/sw_core.toml` passed on the same commit with zero DRC errors in both decks, an LVS match, the row met at all three corners and the planted fault caught by LVS (sw_core.area_um2 = 26459).
 
 ## RF rows on the extracted core
 
-The transmit rows hold on the extracted core at every corner. The first cut on the schematic gave 1.943 dB and 42.85 dB at tt.
+Every RF row runs on the extracted core. The transmit rows hold at every corner.
 
-| sparam_tx on the extracted core, 2026-12-23 | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Extracted core, 2026-12-23, commit 258f92c | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| tx_il (dB) | 1.927 | 2.246 | 2.327 | 1.833 | at most 2.5 |
-| tx_iso (dB) | 43.87 | 43.59 | 39.18 | 42.04 | at least 25 |
+| tx_il (dB) | 1.810 | 1.915 | 1.994 | 1.909 | at most 2.5 |
+| tx_iso (dB) | 43.59 | 43.52 | 39.12 | 41.71 | at least 25 |
+| comp20 (dB) | 0.004 | 0.005 | 0.006 | 0.005 | at most 1 |
+| comp24 (dB) | 0.007 | 0.008 | 0.011 | 0.008 | at most 1, stretch |
+| settle (ns) | 7.4 | 6.6 | 7.8 | 7.8 | at most 50 |
 
-These come from `signoff sim signoff/arbringswitch.toml sparam_tx --corner CORNER`. The receive side moved. The drawn core puts about 0.3 pF of wiring on each ring node, mostly between the drain and source strips of the shunts, against the 30 fF that the schematic estimated, so the tanks resonate lower and the best code drops.
+These come from `signoff sim signoff/arbringswitch.toml sparam_tx compression switching --corner tt,ss_cold,ss_hot,ff_hot`. The drawn core puts about 0.3 pF of wiring on each ring node, mostly between the drain and source strips of the shunts, against the 30 fF that the schematic estimated. The tank coils and the section capacitors at na and nb were re-centred on it (doc/notes/ring-tuning-extracted-core.md), and the receive side at every code, corner and crossing is in doc/spread-table.md. At tt it reads:
 
-| sparam_rx at tt, extracted core, 2026-12-23 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| sparam_rx at tt, extracted core | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ANT-TX isolation (dB) | 22.93 | 24.82 | 20.78 | 17.62 | 14.66 | 12.62 | 10.85 | 9.67 |
-| ANT-RX loss (dB) | 2.743 | 2.718 | 2.839 | 2.994 | 3.217 | 3.441 | 3.701 | 3.916 |
+| ANT-TX isolation (dB) | 11.28 | 14.64 | 18.92 | 23.48 | 20.38 | 15.67 | 12.34 | 10.10 |
+| ANT-RX loss (dB) | 3.84 | 3.35 | 3.00 | 2.78 | 2.68 | 2.88 | 3.15 | 3.43 |
 
-The best code at tt is now 1, where the schematic had it between 3 and 4, so the tank coils must be re-centred on the extracted core.
+No estimated wire load of the core is left in a netlist that an RF row uses. The analog top keeps estimates only for the routes between blocks outside the core (the RF taps, the section and coil routes in tx_ring and rx_branch, and the driver outputs up to the core's edge).
