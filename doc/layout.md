@@ -10,7 +10,7 @@ make layout-image    # doc/img/sw_core_layout.png
 
 ![sw_core, drawn by layout/sw_core.py](img/sw_core_layout.png)
 
-The picture was made by `make layout-image` on 2026-12-23 from the commit that added this file.
+The picture was made by `make layout-image` on 2026-12-23 at commit dd9e9a3.
 
 ## Floorplan
 
