@@ -97,7 +97,7 @@ crossings: logic layout
 
 # receive-loss breakdown by element at ss_hot and the code the calibration applies there
 BREAKDOWN_CORNER ?= ss_hot
-BREAKDOWN_CODE ?= 1
+BREAKDOWN_CODE ?= 2
 breakdown: layout
 	signoff sim $(CONFIG) sparam_rx --corner $(BREAKDOWN_CORNER) --out build/breakdown
 	$(PYTHON) -m arbmeas.loss_breakdown build/breakdown/spec/sparam_rx/$(BREAKDOWN_CORNER) \
