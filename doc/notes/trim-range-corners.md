@@ -10,4 +10,4 @@ We had budgeted for the node susceptance to move by about 6 mS between the capac
 
 ## Fix
 
-The trim step is now 1.64 times the first cut's. Each bit is built from unit MIMs of 7.43 um (115 fF), 1, 2 and 4 of them, so a node gains 230 fF a code, and the trim switches are doubled (2, 4 and 8 fingers of 20 um) so that their off capacitance stays about a quarter of the MIM. The tank coils and the section capacitors at na and nb were re-centred on the extracted core (doc/notes/ring-tuning-extracted-core.md). The spread of the 15 cases then puts the best code between 1 and 5, and at the 24 dB trip moved 1.5 dB either way every passing run has a failing code on each side. doc/spread-table.md holds the table.
+The trim step is now 1.64 times the first cut's. Each bit is built from unit MIMs of 7.43 um (115 fF), 1, 2 and 4 of them, so a node gains 230 fF a code, and the trim switches are doubled (2, 4 and 8 fingers of 20 um) so that their off capacitance stays about a quarter of the MIM. The tank coils and the section capacitors at na and nb were re-centred on the extracted core (doc/notes/ring-tuning-extracted-core.md). The spread of the 15 cases then puts the best code between 2 and 5, and at the 24 dB trip moved 1.5 dB either way every passing run has a failing code on each side. doc/spread-table.md holds the table.
