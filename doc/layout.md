@@ -71,7 +71,7 @@ These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_col
 
 Every RF row runs on the extracted core. The transmit rows hold at every corner.
 
-| Extracted core, 2026-12-23, commit 258f92c | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Extracted core, 2026-12-23, commit 406b664 | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | tx_il (dB) | 1.810 | 1.915 | 1.994 | 1.909 | at most 2.5 |
 | tx_iso (dB) | 43.59 | 43.52 | 39.12 | 41.71 | at least 25 |
@@ -83,7 +83,7 @@ These come from `signoff sim signoff/arbringswitch.toml sparam_tx compression sw
 
 | sparam_rx at tt, extracted core | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ANT-TX isolation (dB) | 11.28 | 14.64 | 18.92 | 23.48 | 20.38 | 15.67 | 12.34 | 10.10 |
-| ANT-RX loss (dB) | 3.84 | 3.35 | 3.00 | 2.78 | 2.68 | 2.88 | 3.15 | 3.43 |
+| ANT-TX isolation (dB) | 11.52 | 15.31 | 20.28 | 25.81 | 21.60 | 16.11 | 12.42 | 10.03 |
+| ANT-RX loss (dB) | 3.70 | 3.19 | 2.85 | 2.65 | 2.58 | 2.78 | 3.08 | 3.40 |
 
 No estimated wire load of the core is left in a netlist that an RF row uses. The analog top keeps estimates only for the routes between blocks outside the core (the RF taps, the section and coil routes in tx_ring and rx_branch, and the driver outputs up to the core's edge).
