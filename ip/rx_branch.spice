@@ -2,14 +2,14 @@
 
 .subckt rx_branch ant rx r1 r2 vss
 
-* Both sections are drawn at 0.88 of value, as in the ring.
-* S5 gives up 0.49 pF of its r1 capacitor to rx shunt 1 (720 um off), its strap and the route
-Xs5 ant r1 vss qwave z0=50 cb=0.81p drawn=0.88
+* Both sections are drawn at 0.88 of value, as in the ring. The ends at r1 and r2 were then set
+* for least receive loss on the extracted core over the 15 spread cases. The drawn rx shunt 1 adds
+* about 0.2 pF of strip wiring at r1, and the ring loads ant with about 7 mS in receive mode, so
+* the best ends lie well below the 0.81 pF (S5 at r1) and 0.43 pF (at r2) of the schematic core.
+Xs5 ant r1 vss qwave z0=50 cb=0.51p drawn=0.88
 
-* A pi with z0 = 50 sin(45 deg) carries the 45-degree coil of 2.3 nH. Its end capacitors are
-* 50 ohm tan(22.5 deg), 0.54 pF. At r2 we take out 40 fF for rx shunt 2, 30 fF of rx pad route
-* and 40 fF for the detector's coupling capacitors.
-Xhalf r1 r2 vss qwave z0=35.36 ca=0.54p cb=0.43p drawn=0.88
+* A pi with z0 = 50 sin(45 deg) carries the 45-degree coil of 2.3 nH.
+Xhalf r1 r2 vss qwave z0=35.36 ca=0.54p cb=0.13p drawn=0.88
 
 * rx pad route estimate
 Rroute r2 rx 0.2
