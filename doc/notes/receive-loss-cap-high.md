@@ -30,7 +30,7 @@ At 0.84 the peaks move up by about 0.4 code, and with the na and nb ends put bac
 
 The larger tanks (doc/notes/ring-tuning-extracted-core.md) then took 0.13 dB off at ss_hot, because a coil of the same Q loses less the larger it is.
 
-Last, the end capacitors of the rx branch were set on the extracted core. The schematic had given S5 0.81 pF at r1 and the 45-degree section 0.54 and 0.43 pF, but the drawn rx shunt 1 brings about 0.2 pF of strip wiring to r1 and the ring loads ant with about 7 mS. We swept them at tt and ss_hot and then over the 15 spread cases (sparam_rx on the extracted core, 2026-12-23, scratch copies of commit cdb9266). Taking 0.3 pF from r1 and 0.3 pF from r2 gave the least worst-case loss short of leaving r2 with almost no MIM:
+Last, the end capacitors of the rx branch were set on the extracted core. The schematic had given S5 0.81 pF at r1 and the 45-degree section 0.54 and 0.43 pF, but the drawn rx shunt 1 brings about 0.2 pF of strip wiring to r1 and the ring loads ant with about 7 mS. We swept them at tt and ss_hot and then over the 15 spread cases (sparam_rx on the extracted core, 2026-12-23, scratch copies of commit 5b5478b). Taking 0.3 pF from r1 and 0.3 pF from r2 gave the least worst-case loss short of leaving r2 with almost no MIM:
 
 | S5 at r1, 45-degree at r1 and r2 (pF) | Worst loss at the applied code | Worst isolation at an applied code |
 |---|---|---|
