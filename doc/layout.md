@@ -71,19 +71,19 @@ These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_col
 
 Every RF row runs on the extracted core. The transmit rows hold at every corner.
 
-| Extracted core, 2026-12-23, commit 406b664 | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Extracted core, 2026-12-23, commit 74b8f37 | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | tx_il (dB) | 1.810 | 1.915 | 1.994 | 1.909 | at most 2.5 |
-| tx_iso (dB) | 43.59 | 43.52 | 39.12 | 41.71 | at least 25 |
+| tx_iso (dB) | 43.68 | 43.62 | 39.27 | 41.80 | at least 25 |
 | comp20 (dB) | 0.004 | 0.005 | 0.006 | 0.005 | at most 1 |
 | comp24 (dB) | 0.007 | 0.008 | 0.011 | 0.008 | at most 1, stretch |
-| settle (ns) | 7.4 | 6.6 | 7.8 | 7.8 | at most 50 |
+| settle (ns) | 7.4 | 6.6 | 7.8 | 8.2 | at most 50 |
 
-These come from `signoff sim signoff/arbringswitch.toml sparam_tx compression switching --corner tt,ss_cold,ss_hot,ff_hot`. The drawn core puts about 0.3 pF of wiring on each ring node, mostly between the drain and source strips of the shunts, against the 30 fF that the schematic estimated. The tank coils and the section capacitors at na and nb were re-centred on it (doc/notes/ring-tuning-extracted-core.md), and the receive side at every code, corner and crossing is in doc/spread-table.md. At tt it reads:
+These come from `signoff sim signoff/arbringswitch.toml sparam_tx compression switching --corner tt,ss_cold,ss_hot,ff_hot`. The drawn core puts about 0.3 pF of wiring on each ring node, mostly between the drain and source strips of the shunts, against the 30 fF that the schematic estimated. The tank coils, the section capacitors at na and nb and the rx branch ends at r1 and r2 were re-centred on it (doc/notes/ring-tuning-extracted-core.md, doc/notes/receive-loss-cap-high.md), and the receive side at every code, corner and crossing is in doc/spread-table.md. At tt it reads:
 
 | sparam_rx at tt, extracted core | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ANT-TX isolation (dB) | 11.52 | 15.31 | 20.28 | 25.81 | 21.60 | 16.11 | 12.42 | 10.03 |
-| ANT-RX loss (dB) | 3.70 | 3.19 | 2.85 | 2.65 | 2.58 | 2.78 | 3.08 | 3.40 |
+| ANT-TX isolation (dB) | 11.59 | 15.42 | 20.44 | 26.02 | 22.11 | 16.64 | 12.96 | 10.55 |
+| ANT-RX loss (dB) | 3.25 | 2.78 | 2.49 | 2.34 | 2.38 | 2.61 | 2.91 | 3.22 |
 
 No estimated wire load of the core is left in a netlist that an RF row uses. The analog top keeps estimates only for the routes between blocks outside the core (the RF taps, the section and coil routes in tx_ring and rx_branch, and the driver outputs up to the core's edge).
