@@ -71,7 +71,7 @@ These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_col
 
 Every RF row runs on the extracted core. The transmit rows hold at every corner.
 
-| Extracted core, 2026-12-23, commit 74b8f37 | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Extracted core, 2026-12-23, commit 33fc434 | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | tx_il (dB) | 1.810 | 1.915 | 1.994 | 1.909 | at most 2.5 |
 | tx_iso (dB) | 43.68 | 43.62 | 39.27 | 41.80 | at least 25 |
