@@ -90,10 +90,10 @@ spread: layout
 
 # RF benches at the crossings, outside CI (results in doc/crossings.md)
 CROSSING_CORNERS := ss_cold_mim_low,ff_hot_low_supply,ss_hot_mim_low,ff_hot_mim_high,ff_cold
-crossings: logic layout
+crossings: layout
 	signoff sim $(CROSSINGS) sparam_rx sparam_tx compression switching --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 	$(PYTHON) -m arbmeas.crossings build/crossings --date $$(date -u +%F) --output doc/crossings.md \
-		--command "make crossings"
+		--corners $(CROSSING_CORNERS) --command "make crossings"
 
 # receive-loss breakdown by element at ss_hot and the code the calibration applies there
 BREAKDOWN_CORNER ?= ss_hot

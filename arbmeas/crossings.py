@@ -105,7 +105,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arbmeas.crossings")
     parser.add_argument("root", help="the --out folder of signoff sim on benches/crossings.toml")
     parser.add_argument("--config", default="benches/crossings.toml")
-    parser.add_argument("--corners", default="ss_cold_mim_low,ff_hot_low_supply,ss_hot_mim_low,ff_hot_mim_high,ff_cold")
+    parser.add_argument("--corners", required=True, help="crossing corners, with commas between them")
     parser.add_argument("--command", required=True)
     parser.add_argument("--date", required=True)
     parser.add_argument("--output", required=True)
