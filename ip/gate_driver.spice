@@ -38,15 +38,13 @@ XMtn2a tb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMtp2b t2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMtn2b t2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimates, the gate net runs across the whole core
+* wire load estimates inside the driver
+* The gate and trim lines across the core come from its extraction (about 47 fF on gate and
+* 53 to 63 fF on each trim line), and the analog top carries their run to the core's edge.
 Cw_g_1 g_1 vss 2f
 Cw_g_2 g_2 vss 3f
 Cw_g_3 g_3 vss 5f
-Cw_gate gate vss 60f
 Cw_tb0 tb0 vss 2f
 Cw_tb1 tb1 vss 2f
 Cw_tb2 tb2 vss 2f
-Cw_t0 t0 vss 30f
-Cw_t1 t1 vss 30f
-Cw_t2 t2 vss 30f
 .ends gate_driver

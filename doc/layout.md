@@ -77,7 +77,7 @@ Every RF row runs on the extracted core. The transmit rows hold at every corner.
 | tx_iso (dB) | 43.68 | 43.62 | 39.27 | 41.80 | at least 25 |
 | comp20 (dB) | 0.004 | 0.005 | 0.006 | 0.005 | at most 1 |
 | comp24 (dB) | 0.007 | 0.008 | 0.011 | 0.008 | at most 1, stretch |
-| settle (ns) | 7.4 | 6.6 | 7.8 | 8.2 | at most 50 |
+| settle (ns) | 7.4 | 6.6 | 7.8 | 7.8 | at most 50 |
 
 These come from `signoff sim signoff/arbringswitch.toml sparam_tx compression switching --corner tt,ss_cold,ss_hot,ff_hot`. The drawn core puts about 0.3 pF of wiring on each ring node, mostly between the drain and source strips of the shunts, against the 30 fF that the schematic estimated. The tank coils, the section capacitors at na and nb and the rx branch ends at r1 and r2 were re-centred on it (doc/notes/ring-tuning-extracted-core.md, doc/notes/receive-loss-cap-high.md), and the receive side at every code, corner and crossing is in doc/spread-table.md. At tt it reads:
 
