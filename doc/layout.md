@@ -71,7 +71,7 @@ These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_col
 
 Every RF row runs on the extracted core. The transmit rows hold at every corner.
 
-| Extracted core, 2026-12-23, commit 33fc434 | tt | ss_cold | ss_hot | ff_hot | Limit |
+| Extracted core, 2026-12-23, commit a6de835 | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
 | tx_il (dB) | 1.810 | 1.915 | 1.994 | 1.909 | at most 2.5 |
 | tx_iso (dB) | 43.68 | 43.62 | 39.27 | 41.80 | at least 25 |
@@ -83,7 +83,7 @@ These come from `signoff sim signoff/arbringswitch.toml sparam_tx compression sw
 
 | sparam_rx at tt, extracted core | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| ANT-TX isolation (dB) | 11.59 | 15.42 | 20.44 | 26.02 | 22.11 | 16.64 | 12.96 | 10.55 |
+| ANT-TX isolation (dB) | 11.58 | 15.39 | 20.41 | 26.00 | 22.13 | 16.65 | 12.96 | 10.55 |
 | ANT-RX loss (dB) | 3.25 | 2.78 | 2.49 | 2.34 | 2.38 | 2.61 | 2.91 | 3.22 |
 
-No estimated wire load of the core is left in a netlist that an RF row uses. The analog top keeps estimates only for the routes between blocks outside the core (the RF taps, the section and coil routes in tx_ring and rx_branch, and the driver outputs up to the core's edge).
+No estimated wire load of the core is left in a netlist that an RF row uses. The analog top keeps estimates only for the routes between blocks outside the core (the RF taps, the section and coil routes in tx_ring and rx_branch, and the driver outputs up to the core's edge). The gate driver no longer carries the gate and trim lines across the core.
