@@ -8,7 +8,7 @@ The top bench on the extracted core (`signoff sim signoff/arbringswitch.toml top
 
 cal_fsm now makes one tone-check decision before the sweep, but cal_sense does not use tone_chk yet, so that decision is the ordinary comparison of the rx leakage with the trip at the code in force. At the slow corners code 4 lies two to three codes above the best code and its TX-to-RX rejection is 16.5 dB (ss_cold) and 15.8 dB (ss_hot), far below the trip, so the check reads "no tone". At tt code 4 passes (24.9 dB), which is why tt calibrates. The larger trim step makes this more likely, because a code away from the best now costs more rejection. Note also that the tx node itself swings about 2 dB less at code 4 at the slow corners than at tt (|1 + S22| of 1.03 against 1.26), and the tone check must hold its margin over that too.
 
-The same happened after the ring and the rx branch were re-centred (same command, commit cc99aa6). tt applied code 3 with cal_done (26.02 dB, 2.344 dB) and ff_hot applied code 5 after comparing its two middle codes (25.89 dB, 2.296 dB), but ss_cold and ss_hot again kept code 4 with cal_err (14.43 and 13.90 dB, 3.115 and 3.230 dB).
+The same happened after the ring and the rx branch were re-centred (same command, commit 3fc3276). tt applied code 3 with cal_done (26.02 dB, 2.344 dB) and ff_hot applied code 5 after comparing its two middle codes (25.89 dB, 2.296 dB), but ss_cold and ss_hot again kept code 4 with cal_err (14.43 and 13.90 dB, 3.115 and 3.230 dB).
 
 ## Fix
 
