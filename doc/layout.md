@@ -65,7 +65,7 @@ signoff/sw_core.toml is the core's own configuration (kind analog, corners tt, s
 | core.nb_ohm | 1.003 | 1.407 | 0.597 |
 | core.r1_ohm | 1.083 | 1.520 | 0.641 |
 
-These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_cold`. The longer na bus and straps of the larger trim bank cost about 0.01 ohm at ss_hot, which leaves 0.03 ohm of margin there. `signoff run signoff/sw_core.toml` passed on the same commit with zero DRC errors in both decks, an LVS match, the row met at all three corners and the planted fault caught by LVS (sw_core.area_um2 = 26459).
+These come from `signoff sim signoff/sw_core.toml core --corner tt,ss_hot,ff_cold`. The longer na bus and straps of the larger trim bank cost about 0.01 ohm at ss_hot, which leaves 0.03 ohm of margin there. `signoff run signoff/sw_core.toml` passed on the same commit and again at commit 26b5d4d with zero DRC errors in both decks, an LVS match, the row met at all three corners and the planted fault caught by LVS (sw_core.area_um2 = 26459).
 
 ## RF rows on the extracted core
 
