@@ -1,6 +1,6 @@
 * calibration bias, resistor referenced, on only while bias_en is high
 
-.subckt bias bias_en nbias pbias vgate vcm vdd vss
+.subckt bias bias_en nbias pbias vcm enb vdd vss
 
 * enable
 XMenp enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -11,10 +11,9 @@ Cenb enb vss 1f
 * The switch is wide so that its drop stays a few mV against the 1.2 V across the string.
 XMswitch top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ctop top vss 2f
-* 160k, 20k and 54k put vcm near 1.07 V and vgate near 0.98 V, both riding on the diode
+* 160k and 74k put vcm near 1.07 V, riding on the diode
 XRtop top vcm vss sky130_fd_pr__res_high_po w=0.35 l=160
-XRmid vcm vgate vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRlow vgate nbias vss sky130_fd_pr__res_high_po w=0.35 l=54
+XRlow vcm nbias vss sky130_fd_pr__res_high_po w=0.35 l=74
 * W/L of 1 puts the diode about 0.2 V above threshold, so the long-L sinks mirror it well
 XMdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -27,18 +26,15 @@ XMnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 XMpoff pbias bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decoupling
-* vgate feeds both detector gates through 50k, so 2 pF keeps what either gate leaks
-* into it well below the other one's signal.
-XCvgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* vcm takes the storage switches' charge at every auto-zero, common to both sides.
 XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* nbias and pbias take only 55 fF each, since more would stretch the start-up past 200 ns
+* nbias and pbias take only 55 fF each, so they settle within a few bias cycles
 XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads (estimates)
 Cnbias nbias vss 5f
 Cpbias pbias vss 5f
-Cvgate vgate vss 3f
 Cvcm vcm vss 3f
 
 .ends bias

@@ -1,11 +1,12 @@
 * clocked comparator: preamp with output offset storage, second stage, StrongARM and SR latch
 
-* The preamp and the detectors are auto-zeroed while clk is high, after the latch has
-* fired: az grounds both detector taps and holds the latch inputs at vcm, so the storage
-* capacitors take the offset of the whole chain. The ramp keeps az high for
-* about 550 ns after en rises, so the first decision after enable is auto-zeroed too.
+* The latch fires on the rising clock. About 6 ns later az rises and the chain auto-zeroes
+* until the clock falls. The controls then fall in order: the detector gate-drain switches
+* (az) with the clock, the storage switches (azc) about 40 ns later, and the tap grounds
+* 3 ns after those. So the storage takes the detectors' own switch charge, and the tone
+* returns only once the storage holds.
 
-.subckt comparator inp inn clk en pbias nbias vcm az out vdd vss
+.subckt comparator inp inn clk tone_chk az_live pbias nbias vcm az gnd_sense live_sense gnd_ref live_ref out vdd vss
 
 * clock buffers
 XMck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,60 +32,125 @@ Cd2 d2 vss 5f
 Cd3 d3 vss 5f
 Cckd ckd vss 2f
 
-* warm-up ramp, tens of nA into about 17 fF
-XMeninp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMeninn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMramp ramp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrampoff ramp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-* long L limits the crowbar current while the ramp passes the threshold
-XMcoldp cold ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMcoldn cold ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMwarmp warm cold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMwarmn warm cold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cenb enb vss 1f
-Cramp ramp vss 2f
-Ccold cold vss 1f
-Cwarm warm vss 1f
-
-* az = (ck and ckd) or not warm
+* az = ck and ckd, for the detectors unless az_live
+* With az_live the detectors keep their gates, because a gate-drain switch opening on a live
+* tone would store the carrier's instantaneous value.
 XMn1pa late ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn1pb late ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn1na late ck n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMn1nb n1 ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMn2pa az0 late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMn2pb az0 warm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMn2na az0 late n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMn2nb n2 warm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMaz1p az1 az0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMaz1n az1 az0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* drives the four switch gates, about 40 fF
-XMaz2p az az1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMaz2n az az1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMazpa naz1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMazpb az az_live naz1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMazna az late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMaznb az az_live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cnaz1 naz1 vss 1f
 Clate late vss 1f
-Caz0 az0 vss 2f
-Caz1 az1 vss 1f
 
-* preamp, 10 uA
-* The tail runs at a lower source-drain voltage than the bias diode, so it is drawn six
-* times the diode rather than four.
-XMtail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* wide pair in weak inversion for gain, which divides the latch offset
+* azc = az, held about 40 ns past its fall
+* The detectors' own switch charge needs several of their time constants to settle, so the
+* storage and the tap grounds stay on into the first settling cycle. A pmos charges the
+* hold node while az is high and 300k discharges it once az falls.
+XMallp azall late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMalln azall late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cazall azall vss 1f
+XMholdp azhold late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMholdn azhold late nhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRhold nhold vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+XChold azhold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMazcpa nazc1 azall vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMazcpb azcb azhold nazc1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMazcna azcb azall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazcnb azcb azhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazc2p azc azcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMazc2n azc azcb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cazhold azhold vss 2f
+Cnhold nhold vss 1f
+Cnazc1 nazc1 vss 1f
+Cazcb azcb vss 2f
+Cazc azc vss 2f
+
+* tap ground = azc or azc delayed, unless az_live
+XMf1p f1 azc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf1n f1 azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf2p f2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf2n f2 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtappa ntap1 azc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMtappb tapb f2 ntap1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMtapna tapb azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtapnb tapb f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMg0pa ng01 tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMg0pb g0 az_live ng01 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMg0na g0 tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMg0nb g0 az_live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cf1 f1 vss 5f
+Cf2 f2 vss 5f
+Cntap1 ntap1 vss 1f
+Ctapb tapb vss 1f
+Cng01 ng01 vss 1f
+Cg0 g0 vss 1f
+
+* reference tap ground
+XMgrbp grb g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgrbn grb g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgrp gnd_ref grb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgrn gnd_ref grb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlrp live_ref gnd_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlrn live_ref gnd_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cgrb grb vss 1f
+
+* sense tap ground, also held through the tone check
+XMgspa ngs1 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgspb gsb tone_chk ngs1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgsna gsb g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgsnb gsb tone_chk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgsp gnd_sense gsb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgsn gnd_sense gsb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlsp live_sense gnd_sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlsn live_sense gnd_sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cngs1 ngs1 vss 1f
+Cgsb gsb vss 1f
+
+* tone-check offset, stepped once the storage floats
+* step = tone_chk and not azc. Its rise lifts latp, toward fail, only after azc has
+* released the storage, and it falls while azc holds latp at vcm again.
+XMchkbp chkb tone_chk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMchkbn chkb tone_chk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsteppa nstep1 chkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMsteppb step azc nstep1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMstepna step chkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMstepnb step azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 3.7 fF against about 0.42 pF on latp, a step near 16 mV
+XCstep step latp sky130_fd_pr__cap_mim_m3_1 w=1 l=1.4
+Cchkb chkb vss 1f
+Cnstep1 nstep1 vss 1f
+Cstep step vss 1f
+
+* preamp, 20 uA
+* The tail runs at a lower source-drain voltage than the bias diode, so it is drawn twelve
+* times the diode rather than eight.
+XMtail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* wide pair near weak inversion for gain, which divides the second stage's offset
 XMinp dinp inp ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMinn dinn inn ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 140k drops 0.7 V at 5 uA, a gain near 12
-XRloadp dinp vss vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRloadn dinn vss vss sky130_fd_pr__res_high_po w=0.35 l=140
+* 60k drops 0.6 V at 10 uA, a gain near 9 and a 20 ns pole with the storage
+XRloadp dinp vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRloadn dinn vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 Cptail ptail vss 3f
 Cdinp dinp vss 3f
 Cdinn dinn vss 3f
 
 * offset storage
 * A rising inp lowers dinp, so the latch's positive input is taken from dinn.
+* 0.3 pF against about 0.1 pF of second-stage gate
 XCstorep dinn latp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCstoren dinp latn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMazp latp az vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMazn latn az vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* transmission gates, since an nmos alone is in subthreshold at vcm
+XMswpn latp azc vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswpp latp azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMswnn latn azc vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswnp latn azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latn gets the same MIM to ground to match the step capacitor on latp
+XCbalance latn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.4
 Clatp latp vss 2f
 Clatn latn vss 2f
 

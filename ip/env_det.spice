@@ -1,13 +1,13 @@
 * envelope detector pair, sense from rx and reference from tx
 
-.subckt env_det rx tx vgate nbias az sense ref vdd vss
+.subckt env_det rx tx enb az gnd_sense live_sense gnd_ref live_ref sense ref vdd vss
 
 * Each input reaches its detector gate through a tap node and a second MIM. The sense tap
-* takes 50 unit MIMs (1 x 1 um, about 2.6 fF each) from rx. The reference tap takes 4 from
-* tx and 46 to ground. Both taps then see equal capacitance, and the trip sits at a rx/tx
-* ratio of 4/50 (21.9 dB) whatever the gate and switch capacitance is.
+* takes 48 unit MIMs (1 x 1 um, about 2.6 fF each) from rx. The reference tap takes 3 from
+* tx and 45 to ground. Both taps then see equal capacitance, and the trip sits at a rx/tx
+* ratio of 3/48 (24.08 dB) whatever the gate and switch capacitance is.
 
-* sense input, 50 units
+* sense input, 48 units
 XCsense1 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense2 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense3 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -56,14 +56,11 @@ XCsense45 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense46 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense47 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense48 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCsense49 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCsense50 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* reference divider, 4 units from tx and 46 to ground
+* reference divider, 3 units from tx and 45 to ground
 XCtap1 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCtap2 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCtap3 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCtap4 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt1 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt2 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt3 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -109,47 +106,85 @@ XCshunt42 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt43 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt44 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt45 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCshunt46 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* tap to gate, 133 fF each, about six times the gate node
-XCgatesense tapsense gsense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCgateref tapref gref sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* tap to gate, 210 fF each, about three times the gate node
+XCgatesense csense gsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCgateref cref gref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* auto-zero switches and tap returns
-* An nmos to ground at each tap is fully on with az high and takes about 55 ohm against
-* the 430 ohm tap impedance, so the gates lose nearly all of the tone. Its charge lands
-* on the tap, which the 20k return clears in a few ns, not on the gate bias.
-XMazsense tapsense az vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMazref tapref az vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tap switches
+* A tap is grounded by a T: shunts at both ends of a series switch. A shunt alone left
+* a quarter of the tone on the gate. Each switch gate is fed through 20k, so the tone that
+* its own capacitance picks up stays off the shared control lines.
+XMgndsense tapsense gsw_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsersense tapsense lsw_sense csense vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshuntsense csense gsw_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgndref tapref gsw_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMserref tapref lsw_ref cref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMshuntref cref gsw_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRgswsense gnd_sense gsw_sense vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRlswsense live_sense lsw_sense vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRgswref gnd_ref gsw_ref vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRlswref live_ref lsw_ref vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRtapsense tapsense vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRtapref tapref vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRcsense csense vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRcref cref vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* gate bias
-* 50k against about 150 fF settles in 8 ns and is 60 times the gate node impedance at 2.45 GHz.
-XRsense vgate gsense vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRref vgate gref vss sky130_fd_pr__res_high_po w=0.35 l=50
+* common-source detectors
+* W/L 80 at about 8 uA stays in weak inversion, where the rectified current is largest.
+XMdetsense dsense gsense vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMdetref dref gref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* detectors
-* W/L 33 keeps 2.5 uA in weak inversion, where the rectified shift is largest.
-XMdetsense vdd gsense sense vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMdetref vdd gref ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* loads
+* The gain is the drop across the load over n kT/q, about 20. The auto-zero sets the drop,
+* so the load's own tolerance and mismatch hardly move it.
+XMensense lsense enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMenref lref enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRloadsense1 lsense msense vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRloadsense2 msense dsense vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRloadref1 lref mref vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRloadref2 mref dref vss sky130_fd_pr__res_high_po w=0.35 l=75
 
-* sinks, 2.5 uA each, half the bias diode
-XMsinksense sense nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsinkref ref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* auto-zero loop
+* While az is high each detector's drain drives its own 1 pF hold node, which biases the
+* gate through 5k. The hold node then stores the gate voltage that carries the load current,
+* and the output offset stays at the threshold mismatch, without gain. The 5k keeps the
+* loop's second pole well above its 4 ns first one. It also pins the gate's mean once az
+* falls, because a floating gate shifts with the tone through its own nonlinear capacitance
+* and takes back most of the rectified signal.
+XMazsense dsense az bsense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazref dref az bref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCbsense bsense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCbref bref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRgsense bsense gsense vss sky130_fd_pr__res_high_po w=0.35 l=5
+XRgref bref gref vss sky130_fd_pr__res_high_po w=0.35 l=5
 
-* hold capacitors, 0.2 pF, ripple about 0.2 mV at 2.45 GHz
-XCholdsense sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCholdref ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* drain hold, 35 fF
+XCholdsense dsense vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCholdref dref vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* output filters
+* 50k into the comparator's input gate keeps the carrier off its shared tail. Without it the
+* two detectors coupled there, and with the tones in quadrature the trip moved by decibels.
+XRfiltsense dsense sense vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRfiltref dref ref vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * wire loads (estimates)
 Crx rx vss 3f
 Ctx tx vss 3f
 Ctapsense tapsense vss 2f
 Ctapref tapref vss 2f
+Ccsense csense vss 2f
+Ccref cref vss 2f
+Cbsense bsense vss 2f
+Cbref bref vss 2f
 Cgsense gsense vss 2f
 Cgref gref vss 2f
-Csense sense vss 3f
-Cref ref vss 3f
+Cdsense dsense vss 3f
+Cdref dref vss 3f
+Csense sense vss 2f
+Cref ref vss 2f
+Clsense lsense vss 1f
+Clref lref vss 1f
 
 .ends env_det
