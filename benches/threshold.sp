@@ -83,12 +83,12 @@ set num_threads=1
 * see the same carrier and the same step, so we loosen it here, and 40 ps (ten points a
 * carrier cycle) moved the trip by under 0.05 dB against 25 ps.
 option reltol=1e-3
-save v(cmp_out) v(vdd) v(level) v(tamp) v(xcal.sense) v(xcal.ref) v(xcal.nbias) v(xcal.pbias) v(xcal.vcm)
+save v(cmp_out) v(cmp_clk) v(vdd) v(level) v(tamp)
 tran 1n 5430n 0 40p
-linearize v(cmp_out) v(vdd) v(level) v(tamp) v(xcal.sense) v(xcal.ref) v(xcal.nbias) v(xcal.pbias) v(xcal.vcm)
+linearize v(cmp_out) v(cmp_clk) v(vdd) v(level) v(tamp)
 set wr_singlescale
 set wr_vecnames
-wrdata threshold.txt v(cmp_out) v(vdd) v(level) v(tamp) v(xcal.sense) v(xcal.ref) v(xcal.nbias) v(xcal.pbias) v(xcal.vcm)
+wrdata threshold.txt v(cmp_out) v(cmp_clk) v(vdd) v(level) v(tamp)
 .endc
 
 .end

@@ -5,7 +5,7 @@
 xbias bias_en nbias pbias vcm enb vdd vss bias
 xdet rx tx enb az gnd_sense live_sense gnd_ref live_ref sense ref vdd vss env_det
 * More leakage pulls sense down, which must set cmp_out, so sense goes to the inverting input.
-xcmp ref sense cmp_clk tone_chk az_live pbias nbias vcm az gnd_sense live_sense gnd_ref live_ref cmp_out vdd vss comparator
+xcmp ref sense cmp_clk tone_chk az_live enb pbias nbias vcm az gnd_sense live_sense gnd_ref live_ref cmp_out vdd vss comparator
 
 * wire loads between blocks (estimates)
 * sense and ref run side by side to the comparator, so they get equal loads.

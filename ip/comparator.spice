@@ -6,7 +6,7 @@
 * 3 ns after those. So the storage takes the detectors' own switch charge, and the tone
 * returns only once the storage holds.
 
-.subckt comparator inp inn clk tone_chk az_live pbias nbias vcm az gnd_sense live_sense gnd_ref live_ref out vdd vss
+.subckt comparator inp inn clk tone_chk az_live enb pbias nbias vcm az gnd_sense live_sense gnd_ref live_ref out vdd vss
 
 * clock buffers
 XMck1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,29 +32,59 @@ Cd2 d2 vss 5f
 Cd3 d3 vss 5f
 Cckd ckd vss 2f
 
-* az = ck and ckd, for the detectors unless az_live
-* With az_live the detectors keep their gates, because a gate-drain switch opening on a live
-* tone would store the carrier's instantaneous value.
+* late = not (ck and ckd)
 XMn1pa late ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn1pb late ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMn1na late ck n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMn1nb n1 ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMazpa naz1 late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Clate late vss 1f
+
+* start-up hold
+* The detectors start with their gate hold nodes empty, and charging them through the load
+* takes some 300 ns. So auto-zero is held from bias enable until the first firing's az,
+* which the flush firing of the last bias cycles ends.
+XMlatehp lateh late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMlatehn lateh late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcoldpa ncold1 lateh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMcoldpb cold warm ncold1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMcoldna cold lateh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcoldnb cold warm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwarmpa nwarm1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwarmpb warm cold nwarm1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMwarmna warm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMwarmnb warm cold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Clateh lateh vss 1f
+Cncold1 ncold1 vss 1f
+Cnwarm1 nwarm1 vss 1f
+Ccold cold vss 1f
+Cwarm warm vss 1f
+
+* azb = not (ck and ckd, or cold)
+XMazbpa nazb1 lateh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMazbpb azb cold nazb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMazbna azb lateh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazbnb azb cold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cnazb1 nazb1 vss 1f
+Cazb azb vss 1f
+
+* az for the detectors, unless az_live
+* With az_live the detectors keep their gates, because a gate-drain switch opening on a live
+* tone would store the carrier's instantaneous value.
+XMazpa naz1 azb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMazpb az az_live naz1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMazna az late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazna az azb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMaznb az az_live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cnaz1 naz1 vss 1f
-Clate late vss 1f
 
 * azc = az, held about 40 ns past its fall
 * The detectors' own switch charge needs several of their time constants to settle, so the
 * storage and the tap grounds stay on into the first settling cycle. A pmos charges the
 * hold node while az is high and 300k discharges it once az falls.
-XMallp azall late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMalln azall late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMallp azall azb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMalln azall azb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cazall azall vss 1f
-XMholdp azhold late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMholdn azhold late nhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMholdp azhold azb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMholdn azhold azb nhold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRhold nhold vss vss sky130_fd_pr__res_high_po w=0.35 l=300
 XChold azhold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMazcpa nazc1 azall vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -119,19 +149,31 @@ XMsteppa nstep1 chkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 XMsteppb step azc nstep1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMstepna step chkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstepnb step azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 3.7 fF against about 0.42 pF on latp, a step near 16 mV
-XCstep step latp sky130_fd_pr__cap_mim_m3_1 w=1 l=1.4
+XMstepbp stepb step vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMstepbn stepb step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The step node swings from vss to vcm rather than to vdd, and drives a 1 by 1.6 MIM into
+* latp against a 1 by 1 one into latn. Only their difference steps latp against latn, by
+* about 6.5 mV. That is 60 percent of what the reference detector's swing at -3 dBm and
+* 85 C puts there (1.62 V and 1.98 V). The pull-up is lvt because vcm sits near 1 V.
+XMsteplp stepc stepb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMstepln stepc stepb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCstepp stepc latp sky130_fd_pr__cap_mim_m3_1 w=1 l=1.6
+XCstepn stepc latn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Cchkb chkb vss 1f
 Cnstep1 nstep1 vss 1f
 Cstep step vss 1f
+Cstepb stepb vss 1f
+Cstepc stepc vss 1f
 
 * preamp, 20 uA
 * The tail runs at a lower source-drain voltage than the bias diode, so it is drawn twelve
 * times the diode rather than eight.
 XMtail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * wide pair near weak inversion for gain, which divides the second stage's offset
-XMinp dinp inp ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMinn dinn inn ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The detectors sit near 0.6 V, where a regular pfet pair needs about 1 V of gate drive and
+* starves the tail at 1.62 V and -25 C. The lvt pair needs about 0.7 V there.
+XMinp dinp inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMinn dinn inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 60k drops 0.6 V at 10 uA, a gain near 9 and a 20 ns pole with the storage
 XRloadp dinp vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRloadn dinn vss vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -149,8 +191,6 @@ XMswpn latp azc vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMswpp latp azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMswnn latn azc vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswnp latn azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* latn gets the same MIM to ground to match the step capacitor on latp
-XCbalance latn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.4
 Clatp latp vss 2f
 Clatn latn vss 2f
 
