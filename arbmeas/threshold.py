@@ -117,7 +117,12 @@ def no_tone_figures(table):
     if len(plan_firings) != len(NO_TONE_PLAN):
         raise ThresholdError(f"{len(plan_firings)} firings, the bench plans {len(NO_TONE_PLAN)}")
     check = plan_firings[1]
-    return [f"tone check with no tone: {'fail' if check['fail'] else 'pass'}"], int(check["fail"])
+    # latch inputs just before the check fires; s2p above s2n sets cmp_out
+    before = check["time"] - 1e-9
+    margin = np.interp(before, time, column(table, "xcal.xcmp.s2p")) - np.interp(
+        before, time, column(table, "xcal.xcmp.s2n"))
+    return ([f"tone check with no tone: {'fail' if check['fail'] else 'pass'}"],
+            int(check["fail"]), 1e3 * float(margin))
 
 
 def main(argv=None):
@@ -135,10 +140,11 @@ def main(argv=None):
             for error in errors:
                 print(f"error_db = {error:.4f}")
         else:
-            lines, failed = no_tone_figures(table)
+            lines, failed, margin = no_tone_figures(table)
             for line in lines:
                 print(line)
             print(f"check_fail = {failed}")
+            print(f"check_margin_mv = {margin:.3f}")
     except (TopError, ThresholdError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -33,12 +33,13 @@ xcal rx tx bias_en cmp_clk tone_chk az_live cmp_out vdd vss cal_sense
 
 .control
 set num_threads=1
-save v(cmp_out) v(cmp_clk) v(vdd)
+* The latch inputs give the check's margin, positive toward fail.
+save v(cmp_out) v(cmp_clk) v(vdd) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)
 tran 1n 1140n 0 1n
-linearize v(cmp_out) v(cmp_clk) v(vdd)
+linearize v(cmp_out) v(cmp_clk) v(vdd) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)
 set wr_singlescale
 set wr_vecnames
-wrdata no_tone.txt v(cmp_out) v(cmp_clk) v(vdd)
+wrdata no_tone.txt v(cmp_out) v(cmp_clk) v(vdd) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)
 .endc
 
 .end

@@ -106,11 +106,19 @@ def test_tone_power():
     assert threshold.tone_dbm(0.4475) == pytest.approx(-3.0, abs=0.01)
 
 
+def latch_inputs(table, difference):
+    table["v(xcal.xcmp.s2p)"] = np.full_like(table["time"], 1.0 + difference / 2)
+    table["v(xcal.xcmp.s2n)"] = np.full_like(table["time"], 1.0 - difference / 2)
+    return table
+
+
 def test_no_tone_check_decision():
-    _, failed = no_tone_figures(waveforms([False, True], [0, 0]))
+    _, failed, margin = no_tone_figures(latch_inputs(waveforms([False, True], [0, 0]), 6e-3))
     assert failed == 1
-    _, passed = no_tone_figures(waveforms([True, False], [0, 0]))
+    assert margin == pytest.approx(6.0)
+    _, passed, margin = no_tone_figures(latch_inputs(waveforms([True, False], [0, 0]), -2e-3))
     assert passed == 0
+    assert margin == pytest.approx(-2.0)
 
 
 def test_missing_and_garbled_files_fail(tmp_path, capsys):
