@@ -19,3 +19,7 @@ A second, smaller effect is that code 0 is decided while the bias is still settl
 ## Fix
 
 Not applied yet. In a scratch copy, a 2/0.15 pfet beside each of XMazp and XMazn, gated by az1 (already the complement of az), turns the switches into transmission gates that pass 1.3 uA at 10 mV (about 3 ns). With it, latp minus latn ended each auto-zero under 0.5 mV, and the decisions were fpppppff for seed 4, fppppppf for seed 1 and unchanged for the nominal draw, leaving the latch offset (about 0.7 mV at the input for seed 4), which matches the threshold bench's 1 dB sigma. The first decision also needs a settled bias, by one comparator firing in the last bias cycle or a longer bias phase. The threshold bench must start from bias_en low, or with the storage nodes away from vcm, and fire at least twice, so that its samples predict the whole-IP run.
+
+## Status
+
+The transmission gates are in ip/comparator.spice, and the threshold bench now starts from bias_en low and fires on the calibration's schedule. The detectors were redesigned since (doc/calibration-analog.md).

@@ -1,0 +1,23 @@
+# No-tone check under mismatch
+
+## What failed
+
+The tone check must fail for every sample when there is no tone, and pass for every sample with a -3 dBm tone. Both margins share one budget on latp: the reference detector's swing at -3 dBm times the preamp gain, 10.8 mV at ff_hot with the nominal draw. The step toward fail must exceed the residual offset of the worst sample, and the swing must exceed the step plus that offset. The residual offset on latp (mostly the second stage's, which the offset storage does not see) has a sigma of about 2 mV, judging by the trip spread, so the budget would need about 16 mV.
+
+## Attempt 1: a vdd-referenced step
+
+A 3.7 fF MIM from a vdd-swing node put 18 to 22 mV on latp. With the nominal draw the check already failed with the tone present at ss_cold, ss_hot and ff_hot (doc/notes/cal-tone-check-step.md).
+
+## Attempt 2: a vcm-referenced difference of two MIMs
+
+The step is now the difference of a 1 by 1.6 um and a 1 by 1 um MIM driven from vcm, about 6.5 mV on latp. With the nominal draw the check passes with the tone at every corner and crossing, and fails without it at every corner and crossing (doc/crossings-calibration.md). Under mismatch, `signoff sim signoff/arbringswitch.toml no_tone --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/cal-notone-mc` (16 samples a corner, 2026-12-23, commit 0b6d990) gave these counts of samples whose check failed, as it must:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Check fails with no tone | 16 of 16 | 14 of 16 | 15 of 16 | 15 of 16 |
+
+Samples 9 (ss_cold) and 15 (ss_cold, ss_hot and ff_hot) passed their check with no tone, so a calibration of theirs would sweep on offsets alone. A larger step would cost the check with a tone at ff_hot, where it has 4.4 mV to spare with the nominal draw.
+
+## Next step
+
+The residual offset has to shrink by about two times. The direct way is a second offset storage between the second stage and the StrongARM, released a few ns after azc, so that the second stage's offset is stored as well and only the StrongARM's, divided by both stages, remains. It was not tried here.
