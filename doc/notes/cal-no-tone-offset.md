@@ -2,7 +2,7 @@
 
 ## What failed
 
-The tone check must fail for every sample when there is no tone, and pass for every sample with a -3 dBm tone. Both margins share one budget on latp: the reference detector's swing at -3 dBm times the preamp gain, 10.8 mV at ff_hot with the nominal draw. The step toward fail must exceed the residual offset of the worst sample, and the swing must exceed the step plus that offset. The residual offset on latp (mostly the second stage's, which the offset storage does not see) has a sigma of about 2 mV, judging by the trip spread, so the budget would need about 16 mV.
+The tone check must fail for every sample when there is no tone, and pass for every sample with a -3 dBm tone. Both margins share one budget on latp: the reference detector's swing at -3 dBm times the preamp gain, 10.8 mV at ff_hot with the nominal draw. The step toward fail must exceed the residual offset of the worst sample, and the swing must exceed the step plus that offset. The residual offset on latp (mostly the second stage's, which the offset storage does not see) has a sigma of about 2.4 mV, judging by the trip spread at -3 dBm (0.72 dB at about 0.6 mV per dB, times a gain of 5.5), so four sigma each way would need about 19 mV.
 
 ## Attempt 1: a vdd-referenced step
 

@@ -6,7 +6,7 @@ With the detectors auto-zeroed through their own gate-drain loops, the trip no l
 
 ## Attempt 1: the chain as it stands
 
-`signoff sim signoff/arbringswitch.toml threshold --corner tt -j 4 --out build/cal-thr-mc` (30 samples, 2026-12-23, commit 0b6d990) put 29 of 30 samples within 1.5 dB at both tones. The trip error ranged from -1.375 to +2.125 dB at -3 dBm (sigma 0.58 dB) and from -0.875 to +0.875 dB at 0 dBm. Sample 11 missed, at +2.125 dB at -3 dBm and +0.875 dB at 0 dBm. The ratio of its two errors (2.4) is close to the ratio of the detector slopes at the two tones, so it is an input-referred offset and not a memory of the search.
+`signoff sim signoff/arbringswitch.toml threshold --corner tt -j 4 --out build/cal-thr-mc` (30 samples, 2026-12-23, commit 0b6d990) put 29 of 30 samples within 1.5 dB at both tones. The trip error ranged from -1.375 to +2.125 dB at -3 dBm (sigma 0.72 dB) and from -0.875 to +0.875 dB at 0 dBm (sigma 0.37 dB). Sample 11 missed, at +2.125 dB at -3 dBm and +0.875 dB at 0 dBm. The ratio of its two errors (2.4) is close to the ratio of the detector slopes at the two tones, so it is an input-referred offset and not a memory of the search.
 
 ## Attempt 2: more preamp gain
 
