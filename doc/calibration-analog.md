@@ -39,3 +39,18 @@ The bias is referenced to a 234k string from vdd. Probe copies of the threshold 
 | ff_hot | 518 / 891 ns | 547 / 918 ns | 882 / 920 ns |
 
 The slowest corner is ss_cold. Its tail biases are within 5 mV by 650 ns and within 1 mV by 964 ns, against the flush auto-zero ending 800 ns and the tone check firing 1000 ns after bias_en. vcm only sets the storage nodes' common mode and drifts by a few mV after the flush, which moves no decision. So the eight bias cycles of cal_fsm are all needed, and BIAS_CYCLES stays at 8.
+
+## Results
+
+All runs were made on 2026-12-23 on the schematic, with the circuits of commit 0b6d990. The trip error is in dB of rejection from 24.08 dB, with a search resolution of 0.25 dB.
+
+| Check | Run | Result |
+|---|---|---|
+| cal_threshold, -3 dBm | `signoff sim signoff/arbringswitch.toml threshold --corner tt -j 4 --out build/cal-thr-mc`, 30 samples | -1.375 to +2.125 dB, sigma 0.72 dB, 29 of 30 within 1.5 dB (sample 11 at +2.125 dB) |
+| cal_threshold, 0 dBm | same run | -0.875 to +0.875 dB, sigma 0.37 dB, 30 of 30 within 1.5 dB |
+| cal_threshold_nominal | `signoff sim signoff/arbringswitch.toml threshold --corner tt,ss_cold,ss_hot,ff_hot -j 4 --samples 0 --out build/cal-thr-corners2` | -0.125 dB at tt and ff_hot, -0.125 to +0.125 dB at ss_cold, +0.375 to +0.625 dB at ss_hot |
+| divider_tap_count fault | the same row at tt on a patched copy | -3.75 dB (trip below the search span at both tones), so the row fails |
+| no_tone_cal_err | `signoff sim signoff/arbringswitch.toml no_tone --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/cal-notone-mc`, 16 samples a corner | the check failed in 16, 14, 15 and 15 of 16 samples at tt, ss_cold, ss_hot and ff_hot |
+| rx_iso_mismatch | `signoff sim signoff/arbringswitch.toml top --corner tt --samples 16 -j 4 --out build/cal-top-mc` | see below |
+
+Every threshold sample passed its tone check with the tone present and gave the same decision after a level 10 dB above the trip and after one 10 dB below it.
