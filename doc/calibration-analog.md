@@ -51,6 +51,9 @@ All runs were made on 2026-12-23 on the schematic, with the circuits of commit 0
 | cal_threshold_nominal | `signoff sim signoff/arbringswitch.toml threshold --corner tt,ss_cold,ss_hot,ff_hot -j 4 --samples 0 --out build/cal-thr-corners2` | -0.125 dB at tt and ff_hot, -0.125 to +0.125 dB at ss_cold, +0.375 to +0.625 dB at ss_hot |
 | divider_tap_count fault | the same row at tt on a patched copy | -3.75 dB (trip below the search span at both tones), so the row fails |
 | no_tone_cal_err | `signoff sim signoff/arbringswitch.toml no_tone --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/cal-notone-mc`, 16 samples a corner | the check failed in 16, 14, 15 and 15 of 16 samples at tt, ss_cold, ss_hot and ff_hot |
-| rx_iso_mismatch | `signoff sim signoff/arbringswitch.toml top --corner tt --samples 16 -j 4 --out build/cal-top-mc` | see below |
+| rx_iso_mismatch | `signoff sim signoff/arbringswitch.toml top --corner tt --samples 16 -j 4 --out build/cal-top-mc` | 24.817 to 24.843 dB, every sample passed its tone check, swept codes 0 to 2 as passing and applied code 1 with cal_done |
+| cal_current | same run, nominal draw | 62.4 uA (60.9 to 63.4 uA over the samples) |
 
 Every threshold sample passed its tone check with the tone present and gave the same decision after a level 10 dB above the trip and after one 10 dB below it.
+
+A top run took 16 CPU-minutes for the nominal draw (16 min 7 s of user time for `signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`), and the 17 runs of the mismatch command above took 266 CPU-minutes. The top's codes follow the trim bank and tanks of this commit, so the figures above judge the calibration and not the RF.

@@ -18,7 +18,7 @@ The step is now the difference of a 1 by 1.6 um and a 1 by 1 um MIM driven from 
 
 Samples 9 (ss_cold) and 15 (ss_cold, ss_hot and ff_hot) passed their check with no tone, so a calibration of theirs would sweep on offsets alone. A larger step would cost the check with a tone at ff_hot, where it has 4.4 mV to spare with the nominal draw.
 
-The bench now prints the latch input difference just before the check fires (check_margin_mv, positive toward fail). A rerun with it (`signoff sim signoff/arbringswitch.toml no_tone --corner ss_cold,ss_hot,ff_hot -j 2 --out build/cal-notone-mc2`, 2026-12-23, commit 68ca190) gave the same decisions. Sample 15 had only -0.1 to 2.4 mV toward fail there, so its offset lies ahead of the latch. Sample 9 at ss_cold had 5.9 mV, which the StrongARM's own offset overturned. With the nominal draw the step on latp becomes only 8 to 19 mV at the latch inputs, so the second stage gives a gain of only 1.5 to 3.
+The bench now prints the latch input difference just before the check fires (check_margin_mv, positive toward fail). A rerun with it (`signoff sim signoff/arbringswitch.toml no_tone --corner ss_cold,ss_hot,ff_hot -j 2 --out build/cal-notone-mc2`, 2026-12-23, commit 68ca190) gave the same decisions. Sample 15 had only -0.1 to 2.4 mV toward fail there, so its offset lies ahead of the latch. Sample 9 at ss_cold had 5.9 mV, which the StrongARM's own offset overturned. With the nominal draw the step on latp becomes only 8 to 19 mV at the latch inputs, so the second stage gives a gain of only 1.3 to 3.
 
 ## Next step
 
