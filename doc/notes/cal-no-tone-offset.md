@@ -23,3 +23,16 @@ The bench now prints the latch input difference just before the check fires (che
 ## Next step
 
 The residual offset has to shrink by about two times against the step. The direct way is a second offset storage between the second stage and the StrongARM, released a few ns after azc, together with more gain in the second stage. Its offset would then be stored as well, and the StrongARM's would be divided by a larger gain. It was not tried here.
+
+## Attempt 3: a second offset storage
+
+The second stage got its own output offset storage and 2.5 times its load, and the StrongARM gates a reference of their own (doc/notes/cal-threshold-offset.md lists the changes, doc/notes/cal-latch-reference.md the reference). `signoff sim signoff/arbringswitch.toml no_tone --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/cal3-notone-b` (16 samples a corner, 2026-12-23, commit b70df38 with the changes in the working tree) failed the check with no tone in all 64 sample-corners, as it must. The latch-input margins, positive toward fail, compare with attempt 2 (build/cal-notone-mc2) as follows:
+
+| Corner | Attempt 2 mean / sigma / lowest | Attempt 3 mean / sigma / lowest |
+|---|---|---|
+| tt | not run | 30.9 / 2.4 / 25.9 mV |
+| ss_cold | 9.3 / 4.2 / -0.1 mV | 14.6 / 4.3 / 6.0 mV |
+| ss_hot | 9.9 / 3.3 / 2.4 mV | 22.5 / 1.1 / 20.9 mV |
+| ff_hot | 12.4 / 4.6 / 2.2 mV | 27.6 / 2.8 / 23.0 mV |
+
+ss_cold sample 9 now has 10.9 mV and sample 15 has 20.0 mV toward fail there. ss_cold stays the tightest corner, with a mean of 3.4 sigma. The change was not kept, because with it cal_threshold_nominal missed at ss_hot (-1.875 dB at -3 dBm), so no_tone_cal_err still misses on the committed circuits with attempt 2's figures. The tone check with a tone present was only seen in the four nominal threshold runs, where it passed at every corner.
