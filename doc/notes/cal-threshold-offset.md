@@ -60,4 +60,12 @@ Three more decks, copies of the ss row's deck with only the model includes chang
 | tt, res and cap high | +0.125 dB | -0.125 dB |
 | ss, res and cap high | -1.625 dB | -1.125 dB |
 
-Neither slow devices alone nor high capacitance alone moves the trip, only the two together. Temperature adds about 0.75 dB between -25 and 85 C. That points at a timing race that the slower devices and the larger MIMs lose together. The second storage makes two races that attempt 2 did not have. It closes 6 ns after the clock rises, directly on the StrongARM gates, where before the second stage's 16 ns pole held the latch inputs a little longer. It also stores the second stage's output 3 ns after azc opens, so whatever the second stage has not settled from the auto-zero by then reaches the latch. Neither has been checked yet.
+Neither slow devices alone nor high capacitance alone moves the trip, only the two together. Temperature adds about 0.75 dB between -25 and 85 C.
+
+A rerun of the ss_hot deck with the comparator and detector nodes saved (build/cal3-sshot-probe) shows why. The detector difference is still settling when the latch fires. For the firing at 2100 ns it was -1.2 mV at 2060 ns and +0.17 mV at the firing. The second stage, with 200k and about 0.13 pF on each output, follows latp with a time constant of roughly 30 ns at this corner, so the latch sees latp as it was well before the firing. At 2100 ns latp stood 0.2 mV above latn, while the latch inputs were still 12 mV the other way, and the decision at 1800 ns was taken with latp 3.1 mV up but the latch inputs only 0.65 mV up. The StrongARM itself resolved within 2.4 ns of every clock edge, far ahead of az. Only with both slow devices and high capacitance are the detectors and the chain slow enough together for the error to reach a step of the search.
+
+Two more runs of the same probe deck (ss_hot, nominal draw) bound the effect. With the 5 by 5 um MIMs taken off the second-stage outputs in a copy of the cells (build/cal3-sshot-fast), the trip error became -1.375 dB at -3 dBm and -0.875 dB at 0 dBm. The latch inputs still lagged latp there, for example -5.6 mV against latp 0.09 mV up at 2100 ns. The committed circuit in the same deck (build/cal3-sshot-old) gave its recorded +0.625 and +0.375 dB, with the detector difference settling in the same way. So a fourth attempt with this storage needs the second stage's output pole well under 10 ns at ss_hot (a lower load with more current, at the same drop), or more time between the tap release and the firing, before the 30-sample run is worth making.
+
+## Status
+
+The circuits stay as in attempt 2. cal_threshold still misses with sample 11 at +2.125 dB (29 of 30 within 1.5 dB, attempt 1's run), and attempt 3 was stopped at cal_threshold_nominal.
