@@ -41,7 +41,7 @@ All runs were made on 2026-12-23 on commit b70df38 with the changes above in the
 
 So cal_threshold_nominal missed at ss_hot, where attempt 2's circuit gave +0.375 to +0.625 dB, and the acceptance stopped there. The 30-sample cal_threshold run and the top runs were not made with this change.
 
-The shift is about the same in dB at both tones (-1.875 and -1.375 dB at ss_hot), so it behaves like a gain difference between the sense and reference paths rather than a fixed offset, which would be about 2.4 times larger at -3 dBm. Runs of the threshold row with one corner factor changed at a time (`signoff sim signoff/arbringswitch.toml threshold --corner C --samples 0 --at X -j 1`) gave:
+The shift is about the same in dB at both tones (-1.875 and -1.375 dB at ss_hot), so it is not a fixed input offset, which would be about 2.4 times larger at -3 dBm. Runs of the threshold row with one corner factor changed at a time (`signoff sim signoff/arbringswitch.toml threshold --corner C --samples 0 --at X -j 1`) gave:
 
 | Corner and factor | -3 dBm | 0 dBm |
 |---|---|---|
@@ -60,7 +60,7 @@ Three more decks, copies of the ss row's deck with only the model includes chang
 | tt, res and cap high | +0.125 dB | -0.125 dB |
 | ss, res and cap high | -1.625 dB | -1.125 dB |
 
-Neither slow devices alone nor high capacitance alone moves the trip, only the two together. Temperature adds about 0.75 dB between -25 and 85 C.
+Neither slow devices alone nor high capacitance alone moves the trip, only the two together. Going from -25 to 85 C moves it by a further -0.75 dB.
 
 A rerun of the ss_hot deck with the comparator and detector nodes saved (build/cal3-sshot-probe) shows why. The detector difference is still settling when the latch fires. For the firing at 2100 ns it was -1.2 mV at 2060 ns and +0.17 mV at the firing. The second stage, with 200k and about 0.13 pF on each output, follows latp with a time constant of roughly 30 ns at this corner, so the latch sees latp as it was well before the firing. At 2100 ns latp stood 0.2 mV above latn, while the latch inputs were still 12 mV the other way, and the decision at 1800 ns was taken with latp 3.1 mV up but the latch inputs only 0.65 mV up. The StrongARM itself resolved within 2.4 ns of every clock edge, far ahead of az. Only with both slow devices and high capacitance are the detectors and the chain slow enough together for the error to reach a step of the search.
 
