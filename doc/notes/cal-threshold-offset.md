@@ -66,6 +66,8 @@ A rerun of the ss_hot deck with the comparator and detector nodes saved (build/c
 
 Two more runs of the same probe deck (ss_hot, nominal draw) bound the effect. With the 5 by 5 um MIMs taken off the second-stage outputs in a copy of the cells (build/cal3-sshot-fast), the trip error became -1.375 dB at -3 dBm and -0.875 dB at 0 dBm. The latch inputs still lagged latp there, for example -5.6 mV against latp 0.09 mV up at 2100 ns. The committed circuit in the same deck (build/cal3-sshot-old) gave its recorded +0.625 and +0.375 dB, with the detector difference settling in the same way. So a fourth attempt with this storage needs the second stage's output pole well under 10 ns at ss_hot (a lower load with more current, at the same drop), or more time between the tap release and the firing, before the 30-sample run is worth making.
 
+A first step in that direction was tried on copies of the nominal decks only: the second-stage tail doubled to 8 by 4 um (about 10 uA), the loads halved to 100k and the output MIMs removed, which keeps the gain and the drop and halves the pole. The trip error was then -0.125 dB at tt, -0.625 and -0.375 dB at ss_cold and -1.125 and -0.875 dB at ss_hot (at -3 and 0 dBm, build/cal3-fast2-CORNER). That is inside 1.5 dB but still about 1.5 dB below attempt 2 at ss_hot, and ff_hot, the mismatch runs and the top were not run with it.
+
 ## Status
 
 The circuits stay as in attempt 2. cal_threshold still misses with sample 11 at +2.125 dB (29 of 30 within 1.5 dB, attempt 1's run), and attempt 3 was stopped at cal_threshold_nominal.
