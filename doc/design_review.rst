@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below was worked as a concrete case by nodal calculation
-with Q 12 coils and then fixed in the plan. A second reading of the plan added C1 to C3. The last
-column names the test or run that covers the finding, or says that none does yet.
+with Q 12 coils and then fixed in the plan. A second reading of the plan added C1 to C3, the review of
+the revision after the first cut added R8 to R12, and the ring's re-centring on the drawn core was
+reviewed once more (D1 and D2). The last column names the test or run that covers the finding, or
+says that none does yet.
 
 Serious findings
 ----------------
@@ -40,10 +42,9 @@ Serious findings
      - Trip at a TX-to-RX rejection of about 22 dB. With the trip moved 1.5 dB either way, the
        passing run keeps a failing code on each side and its centre gives at least 23 dB.
      - top prints each code's decision, the run's edges, the chosen code and the best code of its
-       own eight-code S-parameter sweep at every corner. In the runs of 2026-12-22 the chosen code
-       was the best one at ss_cold and ss_hot, but at ff_hot the run was cut by code 7 and code 5
-       was applied where 7 is best. The trim range is too narrow (doc/notes/trim-range-corners.md),
-       so R3 is still open at ff_hot and rx_iso is listed in signoff/pending.
+       own eight-code S-parameter sweep at every corner. After the revision (R8) the top run of
+       2026-12-23 at commit b70df38 applied the best code at all four corners, and the spread table
+       (doc/spread-table.md) shows a failing code on each side of the run in all 15 cases.
    * - R4
      - Calibration started on reset release. With no tone, a weak tone or tx_en = 1 every code
        passed and code 3 was applied with cal_done, giving 17.9 to 18.9 dB at the hot corners.
@@ -51,35 +52,32 @@ Serious findings
      - Start only on cal_start, refuse with tx_en = 1, raise cal_err on all-pass and no-pass and
        keep the previous code.
      - tests/logic (all-pass, no-pass, a run touching either end, cal_start with tx_en = 1,
-       tx_en rising mid-calibration, reset mid-calibration). A top run with no tone is not built yet
-       and is listed in signoff/pending.
+       tx_en rising mid-calibration, reset mid-calibration, no tone). The no-tone case on transistors
+       is the no_tone_cal_err row (R12).
    * - R5
      - A 4:3 sink ratio tripped at an amplitude near 1.11 nkT/q, which drifts by -1.65 dB at -25 C
        and +1.53 dB at 85 C.
      - serious
      - A reference detector identical to the sense one, with equal sinks, fed from a MIM divider at
        tx. The trip becomes a capacitor ratio.
-     - threshold with mismatch off, run once outside CI (signoff sim threshold --samples 0 at each
-       corner, 2026-12-22): -0.03 dB at tt, -0.16 dB at ss_cold and -0.03 dB at ff_hot, the worse of
-       the 0 dBm and -3 dBm tones, so within 0.3 dB of tt. The search steps by 0.06 dB.
+     - cal_threshold_nominal, the threshold with mismatch off at every corner: -0.125 dB at tt and
+       ff_hot, up to +0.625 dB at ss_hot (doc/calibration-analog.md), and within 0.4 dB at the five
+       crossings (doc/crossings-calibration.md).
    * - R6
      - At the deeper trip, 1.5 dB moves the detector output by under 2 mV, and the worst of 30
        samples lies 2.3 to 3.1 sigma out, so a loose offset budget misses the window.
      - serious
      - Total offset sigma under 0.6 mV, from a large detector pair and a comparator that fires
        once per code.
-     - cal_threshold row, 30 samples, still missed (listed in signoff/pending). The whole-IP run
-       under mismatch fails worse than the threshold bench predicts, because the comparator's
-       auto-zero switches never reset its storage nodes
-       (doc/notes/calibration-under-mismatch.md).
+     - cal_threshold row, 30 samples. With the detector of R9 it has 29 of 30 samples within the
+       window at -3 dBm (doc/calibration-analog.md) and stays in signoff/pending.
    * - R7
      - CPU time. A count of 68 top runs did not hold, since signoff runs sampled rows at tt only
        (20 top runs).
      - serious (partly)
      - Isolation from S-parameters, a successive-approximation threshold bench, a CPU table of
        about 140 CPU-min.
-     - .ci/run prints the CPU time of each bench. Its run of commit e09e053 took 238 CPU-min, of
-       which top took 166 (about 8 CPU-min a run, over the plan's 4)
+     - .ci/run prints the CPU time of each bench. A top run now takes about 16 CPU-min (R11).
 
 Moderate findings
 -----------------
@@ -139,16 +137,19 @@ Second reading of the plan
        with the 1-ohm shunts. Each extra ohm at NA, NB or R1 costs about 0.2 dB of transmit loss,
        so about 1.5 ohm of metal takes the 2.18 dB of ss_hot to the 2.5 dB limit while a C-only
        extraction still passes.
-     - The drawn core is extracted with its metal resistance (resistance extraction, or resistors
-       computed from the drawn geometry), and that netlist serves every RF row. Until then the
-       schematic carries an estimated strap and ground-return resistance.
-     - not built yet (core layout); listed in signoff/pending
+     - Every strap, bus and ground return of the drawn core is a kit metal resistor
+       (sky130_fd_pr__res_generic_m4 or _m5 under its marker) that the schematic carries too, so
+       the C-only extraction keeps them. No fallback was needed.
+     - sw_core's own row core.ring_ohm (1.047, 1.470 and 0.623 ohm at tt, ss_hot and ff_cold against
+       1.5 ohm, `signoff run signoff/sw_core.toml`, 2026-12-23, doc/layout.md). Every RF row runs on
+       the extracted core.
    * - C2
      - The detectors are square-law, so a tone below 0 dBm shrinks their outputs while the offset
        stays. At -6 dBm a one-sigma part leaves the 1.5 dB window.
      - The lowest supported tone level is stated, and the offset budget and the threshold row are
        taken at that level as well as at 0 dBm.
-     - threshold (both tone levels)
+     - cal_threshold at -3 dBm and 0 dBm. The -3 dBm tone is the harder one (sigma 0.72 dB against
+       0.37 dB at 0 dBm), doc/calibration-analog.md
    * - C3
      - The tone's frequency was not defined. A tone at the band edge (2.5 GHz) shifts the node
        susceptance by about 0.9 code per 50 MHz, and the even-run rule can then apply a code that
@@ -157,3 +158,100 @@ Second reading of the plan
        bench uses it.
      - top (2.45 GHz tone). At the tolerance limit, 2.455 GHz, the top bench at tt gave the same
        decisions and applied code 3 (TOP_TONE_HZ=2.455e9, signoff sim top --samples 0, 2026-12-22)
+
+Review of the revision after the first cut
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - At 1.5 times the step the runs at a trip moved down 1.5 dB span about 11.8 of the first
+       cut's codes against 10.5 for eight codes, and the lower middle of a two-code run can lie a
+       full step from the peak (20.6 dB against 23.3 dB at tt). The trip cannot rise above 24.9 dB.
+     - serious
+     - Trim step of 1.64 times (unit MIMs, 230 fF a node as drawn, 180 fF effective on the extracted
+       core), tanks re-centred, trip at 24.08 dB (a 48 to 3 unit-capacitor ratio), and an even run
+       settled by one direct comparison of its two middle codes in cal_fsm.
+     - Spread table on the extracted core (doc/spread-table.md, `make spread` at commit a6de835):
+       all 15 corners and crossings keep the run inside the codes at 22.5, 24 and 25.5 dB, and the
+       lowest applied isolation is 24.03 dB. tests/logic covers the pair comparison both ways. The
+       top run at ss_hot (2026-12-23, commit b70df38) settled its run of codes 1 and 2 by the pair
+       comparison and kept code 2, the best one.
+   * - R9
+     - A common-source detector's own offset (about 4.5 mV of threshold sigma times a gain of 12)
+       saturates the preamp, and an nMOS detector loaded to vdd sits above the pMOS pair's range at
+       1.62 V.
+     - serious
+     - Each detector is auto-zeroed as a diode through its own gate-drain loop, the taps are grounded
+       during auto-zero, and the preamp pair is an lvt pfet with headroom at ss_cold and ff_hot.
+     - cal_threshold, 30 samples: 29 of 30 within 1.5 dB at -3 dBm, 30 of 30 at 0 dBm, still open
+       (signoff/pending). rx_iso_mismatch, 16 samples: 16 of 16 at 24.8 dB, none in cal_err
+       (doc/calibration-analog.md).
+   * - R10
+     - Each decision carried 18 to 24 percent of the previous code's signal.
+     - serious
+     - Auto-zero over about five of the preamp's time constants, with the detector's hold node and the
+       tap ground released after the storage switches.
+     - threshold bench memory check: in 30 samples and at the five crossings the decision after a
+       level 10 dB above the trip equals the decision after one 10 dB below.
+   * - R11
+     - The CPU budget did not close: a threshold bench started from bias_en low and fired twice a
+       step would cost about 190 CPU-min for 30 samples, and as much for its fault.
+     - serious
+     - One transient a threshold sample with the level stepped inside it, the divider fault aimed at
+       the short cal_threshold_nominal row, the 10 MHz clock kept.
+     - .ci/run's CPU table. The eight bias cycles are all needed (the bias settles within 1 mV by
+       964 ns at ss_cold), and a top run takes about 16 CPU-min, so CI stays above its 30-minute aim.
+   * - R12
+     - A fixed no-tone offset moves the trip by 0.37 to 1.53 dB with tone level and temperature.
+     - serious
+     - One tone-check decision before the sweep, with the sense tap grounded and a step of about
+       6.5 mV toward fail switched in for that decision alone.
+     - no_tone_cal_err row, 16 samples at every corner: 60 of 64 fail the check as they must, so the
+       row stays open (signoff/pending). The threshold bench passes its tone check with the -3 dBm
+       tone in every sample.
+
+Review of the ring re-centred on the drawn core
+-----------------------------------------------
+
+The drawn core put about 0.3 pF of wiring on each ring node, which moved the best code at tt from
+3.5 to 1. The ring was re-centred by larger tanks (13 nH) with 0.52 pF taken from each section end
+at na and nb, and every section MIM drawn at 0.88 of its value. This departs from the first review's
+rule that the section capacitors at na and nb stay whole, so the change was reviewed again by a
+reviewer who had no part in it. The capacitance at na and nb adds up to whole quarter-wave ends
+within 0.06 pF at tt, ss_hot and ff_hot (no double count), and the transmit mode is unaffected since
+na and nb are shorted by the on shunts there. Two findings were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's Magic deck puts the MIM top plate on a plane outside metal3 to metal4, so the
+       extraction counts metal4 to bottom plate capacitance under every trim unit (about 4.3 fF a
+       unit, 8.6 fF a code a node) that the MIM model already holds. With it removed, code 7 at
+       ff_cold rises to 22.74 dB of rejection and passes the trip moved down to 22.5 dB.
+     - moderate
+     - Not applied yet. Move the spread down about 0.2 code (about 30 fF more off the na and nb
+       ends), then rerun the spread table.
+     - trim_capm_shielding in signoff/pending (a 'tool:' row). The applied code at ff_cold stays 5
+       with 26.09 dB in that case.
+   * - D2
+     - The schematic core carries no estimate of the drawn wiring any more, so on the schematic the
+       best code is 5 at tt and the run touches code 7 at ff_hot and ff_cold.
+     - moderate
+     - The schematic core is not an RF view. Every RF row, the spread and the crossings run on the
+       extracted core, and the README says so.
+     - signoff/arbringswitch.toml and benches/crossings.toml give sw_core its layout key.

@@ -2,7 +2,7 @@
 
 arbringswitch is a transmit/receive SPDT switch for the antenna port of a 2.4 GHz radio in SKY130, built at transistor level. Its main figure is the input 1-dB compression point from the PA to the antenna, which must be at least 20 dBm. We get it with an asymmetrical passive ring: while transmitting, every shunt nfet_01v8 is on, so no off device ever sees the transmit swing and compression comes only from on-resistance. While receiving, the same devices are off, a tank coil resonates each one's off capacitance, and the quarter-wave and three-quarter-wave paths from the antenna to the PA port cancel. The ring follows Chen et al., "A 90-GHz Asymmetrical Single-Pole Double-Throw Switch with >19.5-dBm 1-dB Compression Point in Transmission Mode Using 55-nm Bulk CMOS Technology", Section III, scaled to 2.4 GHz with lumped sections.
 
-The cancellation moves with process and temperature, so the four tanks share a 3-bit MIM trim code. An on-chip calibration sets it: an envelope detector pair compares the leakage at the receive port with a fixed fraction of a tone at the PA port, a clocked comparator decides once per code, and `cal_fsm` keeps the centre of the longest run of passing codes.
+The cancellation moves with process and temperature, so the four tanks share a 3-bit MIM trim code. An on-chip calibration sets it: an envelope detector pair compares the leakage at the receive port with a fixed fraction of a tone at the PA port, a clocked comparator decides once per code, and `cal_fsm` keeps the centre of the longest run of passing codes. When that run has an even length, its two middle codes are compared directly and the one that leaks less is kept. Before the sweep, one decision with the sense tap grounded and a small offset toward fail checks that a tone is present.
 
 ## Block diagram
 
@@ -20,12 +20,12 @@ The cancellation moves with process and temperature, so the four tanks share a 3
        rx shunt 1   rx shunt 2
 
    ring unit: shunt nfet_01v8 (20 fingers of 20 um), res_high_po gate resistor,
-              1-2-4 MIM trim bank, tank coil (in tx_ring)
+              trim bank of 1, 2 and 4 unit MIMs, tank coil (in tx_ring)
    tx_en -> gate_driver -> every shunt gate       trim[2:0] -> gate_driver -> four trim banks
-   env_det -> comparator -> cal_fsm -> trim[2:0], bias_en, cmp_clk
+   env_det -> comparator -> cal_fsm -> trim[2:0], bias_en, cmp_clk, tone_chk, az_live
 ```
 
-S1 to S5 are lumped C-L-C quarter-wave sections of cap_mim_m3_1 and a coil of Q 12. Coils are models and stay outside the drawn core (`sw_core`: shunts, gate resistors and trim banks).
+S1 to S5 are lumped C-L-C quarter-wave sections of cap_mim_m3_1 and a coil of Q 12. Coils are models and stay outside the drawn core (`sw_core`: shunts, gate resistors, trim banks, straps and ground returns), which is laid out by layout/sw_core.py (doc/layout.md).
 
 | Block | File | Function |
 |---|---|---|
@@ -53,11 +53,11 @@ S1 to S5 are lumped C-L-C quarter-wave sections of cap_mim_m3_1 and a coil of Q 
 | cal_start | in | a rising edge starts a calibration. Needs tx_en = 0, a running clk and a tone at tx of 2.45 GHz within 5 MHz, at -3 dBm to 0 dBm |
 | clk | in | calibration clock, 10 MHz |
 | rst_n | in | asynchronous reset, active low, required at power-up. Trim goes to the reset code 4 |
-| cal_done, cal_err | out | last calibration applied its code, or was refused, aborted, all-pass or no-pass (the previous code is kept) |
+| cal_done, cal_err | out | last calibration applied its code, or was refused, aborted, found no tone, all-pass or no-pass (the previous code is kept) |
 | trim[2:0] | out | code applied to the four trim banks |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V), ground and substrate |
 
-A calibration takes 3.5 us: eight cycles of bias start-up, then three cycles a code (two to settle, one decision).
+A calibration takes at most 5.0 us at 10 MHz: eight cycles of bias start-up, six for the tone check, three a code (two to settle, one decision) with two to read the last one, and ten more for the decision and the pair comparison of an even run. An odd run ends after 4.1 us.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # arbringswitch datasheet
 
-arbringswitch is a 2.4 GHz transmit/receive SPDT switch for SKY130 with an on-chip calibration of its receive-mode isolation. This first cut is simulated on the schematic (transistors with junction areas and estimated wire loads). The core is not drawn yet. Limits are the specification's. Figures come from the runs named under each table.
+arbringswitch is a 2.4 GHz transmit/receive SPDT switch for SKY130 with an on-chip calibration of its receive-mode isolation. Limits are the specification's. Figures come from the runs named under each table. Note that every figure and plot below is still the first cut's, from runs of 2026-12-22 on the schematic. The core has since been drawn, the trim bank, tanks and calibration analog redesigned, and every RF row now runs on the extracted core. The README's results table holds the current figures until this datasheet is remade.
 
 ## Electrical characteristics
 
