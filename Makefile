@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings breakdown clean
+.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -94,6 +94,10 @@ crossings: layout
 	signoff sim $(CROSSINGS) sparam_rx sparam_tx compression switching --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 	$(PYTHON) -m arbmeas.crossings build/crossings --date $$(date -u +%F) --output doc/crossings.md \
 		--corners $(CROSSING_CORNERS) --command "make crossings"
+
+# calibration blocks at the same crossings, mismatch off (results in doc/crossings-calibration.md)
+crossings-calibration:
+	signoff sim $(CROSSINGS) threshold no_tone --corner $(CROSSING_CORNERS) -j $(JOBS) --samples 0 --out build/crossings-calibration
 
 # receive-loss breakdown by element at ss_hot and the code the calibration applies there
 BREAKDOWN_CORNER ?= ss_hot

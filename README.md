@@ -61,50 +61,54 @@ A calibration takes at most 5.0 us at 10 MHz: eight cycles of bias start-up, six
 
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. The figures come from `signoff sim signoff/arbringswitch.toml BENCH --corner CORNER` runs of each bench at each corner on 2026-12-22, on the circuits of this commit (the 16 and 30 mismatch samples at tt from `signoff sim` without `--samples 0`). The `signoff run` of `.ci/run` on a clean clone of commit e09e053 (2026-12-22) gave the same figures with the same seeds, and ended SIGNOFF OPEN with every failed item on the pending list.
+The RF rows run on the drawn core: sw_core is laid out by layout/sw_core.py, extracted by Magic with C only and its straps and ground returns kept as kit metal resistors (doc/layout.md), and that netlist stands in for its schematic in every bench. The coils, sections, gate driver and calibration analog are not drawn and run from their SPICE netlists, and the threshold and no-tone benches hold no core at all. In the table, "extracted" marks a row whose bench holds the extracted core and "schematic" a row on SPICE netlists only. Note that signoff's own table says "on the schematic" for every row, while its notes list the cells it took from SPICE (every cell but sw_core). The schematic sw_core alone is no longer an RF view, because the ring is tuned to the drawn wiring (design review D2).
 
-| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| tx_il | sparam_tx.il_db | at most 2.5 dB | 1.943 | 2.263 | 2.338 | 1.849 | met |
-| tx_iso | sparam_tx.iso_db | at least 25 dB | 42.85 | 42.59 | 38.53 | 41.13 | met |
-| rx_il | top.rx_il_db | at most 3.0 dB | 2.627 | 3.076 | 3.168 | 2.693 | missed at ss_cold, ss_hot (pending) |
-| rx_iso | top.iso_db | at least 20 dB | 23.28 | 25.15 | 23.76 | 19.88 | missed at ff_hot (pending) |
-| rx_iso_mismatch | top.iso_db, 16 samples at tt | at least 20 dB | 14.15 to 23.34 | | | | missed in 2 of 16 samples (pending) |
-| rx_iso_untrimmed | top.iso_untrimmed_db | printed | 23.33 | 14.29 | 13.55 | 17.35 | printed |
-| tx_compression | compression.comp20_db | at most 1.0 dB | 0.0039 | 0.0045 | 0.0063 | 0.0045 | met |
-| switch_time | switching.settle_ns | at most 50 ns | 6.97 | 6.56 | 7.78 | 7.78 | met |
-| cal_current | top.cal_idd_ua, tt only | at most 100 uA | 36.4 | (29.9) | (30.6) | (46.8) | met |
-| cal_threshold | threshold.error_db, 30 samples at tt | -1.5 to 1.5 dB | -3.09 to +3.97 | | | | missed (pending) |
-| function_typical | top.route_db, tt only | at least -3.0 dB | -2.579 | | | | met |
-| function | top.route_db | at least -3.0 dB | -2.579 | -2.933 | -2.992 | -2.482 | met |
-| model_agreement | model.iso_error_db | at most 2.0 dB | | | | | not built yet |
-| logic_failures, logic_reset_unknowns | logic.* | 0 | | | | | not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | flow.* | 0, at least 0 ns | | | | | not built yet |
-| p1db_24dbm (stretch) | compression.comp24_db | at most 1.0 dB | 0.0065 | 0.0075 | 0.0107 | 0.0075 | met |
-| rx_iso_28db (stretch) | top.iso_db, tt only | at least 28 dB | 23.28 | | | | missed |
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit 7380cab (2026-12-23), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
 
-The calibration current is judged at tt only. The other corners' values are printed in parentheses. Of its 36.4 uA at tt, 23.9 uA is the analog blocks from the transient and 12.5 uA is the logic, estimated from its synthesized sky130_fd_sc_hd netlist (clock pins and flip-flop clock energy at 10 MHz, other nets at an activity of 0.1, leakage). The threshold figure is the worse of a 0 dBm and a -3 dBm tone. With no mismatch it is -0.03 dB at both.
+| Row | Figure | Limit | View | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| tx_il | sparam_tx.il_db | at most 2.5 dB | extracted | 1.809 | 1.913 | 1.993 | 1.909 | met |
+| tx_iso | sparam_tx.iso_db | at least 25 dB | extracted | 43.68 | 43.62 | 39.26 | 41.80 | met |
+| rx_il | top.rx_il_db | at most 3.0 dB | extracted | 2.338 | 2.495 | 2.581 | 2.291 | met |
+| rx_iso | top.iso_db | at least 20 dB | extracted | 26.02 | 27.12 | 25.53 | 25.93 | met |
+| rx_iso_mismatch | top.iso_db, 16 samples at tt | at least 20 dB | extracted | 26.03 to 26.06 | | | | met, none in cal_err |
+| rx_iso_untrimmed | top.iso_untrimmed_db | printed | extracted | 22.12 | 14.44 | 13.98 | 22.94 | printed |
+| tx_compression | compression.comp20_db | at most 1.0 dB | extracted | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
+| switch_time | switching.settle_ns | at most 50 ns | extracted | 7.37 | 6.56 | 7.78 | 7.78 | met |
+| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 62.9 | | | | met |
+| cal_threshold | threshold.error_db, 30 samples at tt | -1.5 to 1.5 dB | schematic | -1.375 to +2.125 | | | | missed in 1 of 30 (pending) |
+| cal_threshold_nominal | threshold.error_db, mismatch off | -1.5 to 1.5 dB | schematic | -0.125 | -0.125 to +0.125 | +0.375 to +0.625 | -0.125 | met |
+| no_tone_cal_err | no_tone.check_fail, 16 samples | at least 1 | schematic | 16 of 16 | 14 of 16 | 15 of 16 | 15 of 16 | missed in 4 of 64 (pending) |
+| function_typical | top.route_db, tt only | at least -3.0 dB | extracted | -2.275 | | | | met |
+| function | top.route_db | at least -3.0 dB | extracted | -2.275 | -2.449 | -2.526 | -2.197 | met |
+| model_agreement | model.iso_error_db | at most 2.0 dB | | | | | | not built yet |
+| logic_failures, logic_reset_unknowns | logic.* | 0 | | | | | | not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | flow.* | 0, at least 0 ns | | | | | | not built yet |
+| p1db_24dbm (stretch) | compression.comp24_db | at most 1.0 dB | extracted | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met |
+| rx_iso_28db (stretch) | top.iso_db, tt only | at least 28 dB | extracted | 26.02 | | | | missed |
+
+The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only. The core's own configuration (signoff/sw_core.toml, corners tt, ss_hot and ff_cold) passed in the same run: zero DRC errors, an LVS match, and a DC resistance from a ring node to ground in transmit mode of 1.047, 1.470 and 0.623 ohm against 1.5 ohm.
 
 What the top bench saw at each corner (the passing run of codes and the applied code, with the best code of its own eight-code S-parameter sweep):
 
 | Corner | Passing codes | Applied | Best | Isolation at applied code |
 |---|---|---|---|---|
-| tt | 1 to 5 | 3 | 4 | 23.28 dB |
-| ss_cold | 0 to 2 | 1 | 1 | 25.15 dB |
-| ss_hot | 0 to 2 | 1 | 1 | 23.76 dB |
-| ff_hot | 4 to 7 | 5 | 7 | 19.88 dB |
+| tt | 2 to 4 | 3 | 3 | 26.02 dB |
+| ss_cold | 1 to 3 | 2 | 2 | 27.12 dB |
+| ss_hot | 1 to 2, pair comparison kept 2 | 2 | 2 | 25.53 dB |
+| ff_hot | 4 to 6 | 5 | 5 | 25.93 dB |
 
-The best code moves from 1 at the slow corners to 7 at ff_hot, much further than the two to three codes we planned for, so the trim range is too narrow and the calibration's run is cut at both ends. That is the cause of the misses in rx_il and rx_iso above, and it is the next piece of work.
+Every one of the 16 mismatch samples at tt passed its tone check and applied code 3 with cal_done. The spread table (doc/spread-table.md, `make spread`) predicts the same codes from linear runs over the four corners and eleven single factors and crossings, and keeps a failing code on each side of the run with the trip moved 1.5 dB either way. The RF benches at the crossings are in doc/crossings.md (`make crossings`) and the calibration blocks' in doc/crossings-calibration.md. No bench stopped working and no row was missed there. The receive loss by element is in doc/loss-breakdown.md (`make breakdown`).
 
-The calibration does not yet work under mismatch in the whole-IP run. Of the 16 samples at tt, 7 passed every code and 5 failed every code, so the logic raised cal_err and kept the reset code 4, which happens to be good at tt. Two samples applied a code at the low edge and missed 20 dB. The cause was found in single-seed reruns: the comparator's auto-zero switches are nfets in subthreshold at the storage nodes' voltage, so the nodes keep the bias start-up's history instead of the offset. The threshold bench hides this because it starts from the auto-zero state, so its 1.0 dB sigma at 0 dBm does not predict the whole-IP run. The fix (transmission-gate switches, a settled bias before the first decision, and a threshold bench that starts like a calibration) is described in doc/notes/calibration-under-mismatch.md and not applied yet.
+The two calibration rows that still miss come from one cause. The detectors are auto-zeroed at the detector and the preamp's offset is stored, but the offset of the second stage and of the StrongARM latch, after the storage capacitors, is left. It moves one trip sample by 2.1 dB at -3 dBm and lets 4 of 64 samples pass the tone check with no tone. Three attempts are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. The third, a second offset storage ahead of the latch, fixed both rows' worst samples but made the second stage slow enough to move the nominal trip at ss_hot to -1.875 dB, so it was not kept.
 
-A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions and code 3 at tt (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-22). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
+A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions at tt as the 2.45 GHz tone: the tone check passed, codes 2 to 4 passed, and code 3 was applied with 26.02 dB (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-23, commit 7380cab). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
 
-The datasheet (doc/datasheet.md) has the curves. Design notes on the failures met along the way are in doc/notes/, and the design review's findings with the test or run that covers each are in doc/design_review.rst.
+The datasheet (doc/datasheet.md) still holds the first cut's curves. Design notes on the failures met along the way are in doc/notes/, and the design review's findings with the test or run that covers each are in doc/design_review.rst.
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog, Yosys (with read_slang), the SKY130 PDK at $PDK_ROOT, Python 3.10 or later, and `signoff`, the project's sign-off tool, installed on the machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first cut.
+The project needs ngspice 45, Icarus Verilog, Yosys (with read_slang), the SKY130 PDK at $PDK_ROOT, Python 3.10 or later, KLayout with its Python module (at $PYTHON_EXE) and Magic and Netgen for the layout, and `signoff`, the project's sign-off tool, installed on the machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the IP today (the core's own configuration, signoff/sw_core.toml, ends SIGNOFF PASS).
 
 Main job, the whole IP calibrating with the 0 dBm tone at tt and then routing both ways, printing its figures:
 
@@ -118,14 +122,17 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit e09e053 took about 40 minutes and 238 CPU-minutes of ngspice: top 166 (20 runs of each of its two decks), threshold 35 and its planted fault's copy 33 (30 samples each), switching 2.6, compression 1.4 and sparam_tx 0.1. A top run is about 8 CPU-minutes, almost all of it the calibration transient. `make datasheet CORNER=ss_hot` remakes the plots of doc/img at one corner.
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit 7380cab on a clean clone (2026-12-23) took 62 minutes and 474 CPU-minutes of ngspice: top 388 (20 runs of each of its two decks), threshold 70 (34 runs) and its planted fault's copy 7.6 (the four nominal corners), switching 3.9, compression 2.4, no_tone 1.8 and sparam_tx 0.1. That is twice the 30 minutes CI aims at. A top run takes about 19 CPU-minutes, almost all of it the calibration transient, whose step is set by the 2.45 GHz tone over up to 5 us of calibration. The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads. `make datasheet CORNER=ss_hot` remakes the plots of doc/img at one corner.
+
+The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). The layout is drawn by `make layout` into build/, which CI does before the sign-off, and `make layout-image` remakes doc/img/sw_core_layout.png.
 
 | Directory | Contents |
 |---|---|
-| ip/ | the blocks, hand-written SPICE, one block a file |
+| ip/ | the blocks, hand-written SPICE, one block a file, and ip/sw_core_gen.py, which writes ip/sw_core.spice |
+| layout/ | the klayout.db script that draws sw_core, and its snapshot script |
 | rtl/, synth/ | cal_fsm and its Yosys script |
-| benches/ | ngspice decks, and the top command bench in benches/top/ |
+| benches/ | ngspice decks, the top command bench in benches/top/, and the crossings configuration benches/crossings.toml |
 | arbmeas/ | Python that reads what ngspice writes and prints the figures |
 | tests/ | pytest tests, the Icarus test in tests/logic/, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the locked limits (an unedited copy), the configuration and the pending list |
-| doc/ | datasheet, design review, design notes and plots |
+| signoff/ | the locked limits (an unedited copy), the IP's configuration, the core's own configuration and the pending list |
+| doc/ | datasheet, design review, layout, spread, crossings and loss tables, design notes and plots |

@@ -18,4 +18,4 @@ Runs, on 2026-12-23 at commit 68ca190 (the circuits are those of commit 0b6d990)
     signoff sim benches/crossings.toml threshold --corner ff_hot_low_supply,ss_hot_mim_low,ff_hot_mim_high,ff_cold -j 3 --samples 0 --out build/cal-cross-thr2
     signoff sim benches/crossings.toml no_tone --corner ss_cold_mim_low,ff_hot_low_supply,ss_hot_mim_low,ff_hot_mim_high,ff_cold -j 3 --samples 0 --out build/cal-cross-notone
 
-The crossings were run with mismatch off. The no-tone check's spread under mismatch at the four main corners is in the no_tone_cal_err row.
+`make crossings-calibration` runs the same two benches at the same five crossings in one command. The crossings were run with mismatch off. The no-tone check's spread under mismatch at the four main corners is in the no_tone_cal_err row.

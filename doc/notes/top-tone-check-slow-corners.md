@@ -12,4 +12,4 @@ The same happened after the ring and the rx branch were re-centred (same command
 
 ## Fix
 
-The tone check belongs to the calibration analog: with tone_chk asserted the sense tap is grounded and the known offset toward fail is switched in, so the decision no longer depends on the code in force. Until that lands, the receive figures at the slow corners are those of the spread table (doc/spread-table.md), where the predicted calibration applies code 2 at both ss_cold (27.11 dB, 2.51 dB) and ss_hot (25.48 dB, 2.59 dB).
+The tone check belongs to the calibration analog: with tone_chk asserted the sense tap is grounded and the known offset toward fail is switched in, so the decision no longer depends on the code in force (doc/calibration-analog.md). With that cal_sense in place, the top bench in the .ci/run of commit 7380cab (2026-12-23) passed its tone check at every corner and applied code 2 at ss_cold (27.12 dB, 2.495 dB) and at ss_hot (25.53 dB, 2.581 dB), as the spread table (doc/spread-table.md) predicts.
