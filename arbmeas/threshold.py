@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from itertools import groupby
 from pathlib import Path
 
 import numpy as np
@@ -77,16 +78,15 @@ def threshold_figures(table):
                            column(table, "vdd"), column(table, "level"), column(table, "tamp"))
     if len(plan_firings) != len(THRESHOLD_PLAN):
         raise ThresholdError(f"{len(plan_firings)} firings, the bench plans {len(THRESHOLD_PLAN)}")
-    named = list(zip(THRESHOLD_PLAN, plan_firings))
+    named = {name: firing for name, firing in zip(THRESHOLD_PLAN, plan_firings) if name != "search"}
     lines = []
 
-    check = named[1][1]
-    if check["fail"]:
+    if named["check"]["fail"]:
         raise ThresholdError("the tone check failed with the tone present")
 
-    after_above = named[8][1]
-    after_below = named[10][1]
-    if not named[7][1]["fail"] or named[9][1]["fail"]:
+    after_above = named["after_above"]
+    after_below = named["after_below"]
+    if not named["above"]["fail"] or named["below"]["fail"]:
         raise ThresholdError("the levels far above and far below the trip did not decide fail and pass")
     if abs(after_above["level"] - after_below["level"]) > 1e-3:
         raise ThresholdError("the memory check compares unequal levels")
@@ -97,8 +97,10 @@ def threshold_figures(table):
                  f"{after_above['level']:+.3f} dB after a level far above and far below the trip")
 
     errors = []
-    for search in (named[2:7], named[11:16]):
-        decisions = [firing for _, firing in search]
+    for is_search, group in groupby(zip(THRESHOLD_PLAN, plan_firings), key=lambda pair: pair[0] == "search"):
+        if not is_search:
+            continue
+        decisions = [firing for _, firing in group]
         error, warning = trip(decisions)
         power = tone_dbm(decisions[0]["tone"])
         if warning:
@@ -116,7 +118,7 @@ def no_tone_figures(table):
                            column(table, "vdd"))
     if len(plan_firings) != len(NO_TONE_PLAN):
         raise ThresholdError(f"{len(plan_firings)} firings, the bench plans {len(NO_TONE_PLAN)}")
-    check = plan_firings[1]
+    check = plan_firings[NO_TONE_PLAN.index("check")]
     # latch inputs just before the check fires; s2p above s2n sets cmp_out
     before = check["time"] - 1e-9
     margin = np.interp(before, time, column(table, "xcal.xcmp.s2p")) - np.interp(
