@@ -1,4 +1,4 @@
-"""Figures of the compression bench: gain at 20 and 24 dBm against the small level."""
+"""Figures of the compression bench: gain at 20 and 24 dBm against the small level, or at one level."""
 
 import os
 import sys
@@ -27,8 +27,17 @@ def figures(folder):
     }
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    # one level of the datasheet's sweep
+    if argv == ["level"]:
+        print(f"gain_db = {path_gain_db(os.path.join(folder, 'compression_level.dat')):.4f}")
+        return 0
+    if argv:
+        raise SystemExit(f"unknown arguments {argv}")
+
     for name, value in figures(folder).items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -1,0 +1,54 @@
+* arbringswitch transmit gain at 2.45 GHz at one PA level, for the datasheet's compression curve
+
+.include ../ip/coil.spice
+.include ../ip/qwave.spice
+.include ../ip/tx_ring.spice
+.include ../ip/rx_branch.spice
+.include ../ip/sw_core.spice
+.include ../ip/gate_driver.spice
+.include ../ip/bias.spice
+.include ../ip/env_det.spice
+.include ../ip/comparator.spice
+.include ../ip/cal_sense.spice
+.include ../ip/arbringswitch.spice
+
+* available power of the 50 ohm PA source in dBm, set by --at pa_dbm=LEVEL
+.param pa_level={pa_dbm}
+.param pa_amp={sqrt(0.4*pwr(10, pa_level/10))}
+
+Vdd vdd 0 {vdd}
+
+* control pins from logic outputs, transmit mode and trim code 4
+Ven en_drive 0 {vdd}
+Ren en_drive tx_en 500
+Vtrim0 trim0_drive 0 0
+Rtrim0 trim0_drive trim0 500
+Vtrim1 trim1_drive 0 0
+Rtrim1 trim1_drive trim1 500
+Vtrim2 trim2_drive 0 {vdd}
+Rtrim2 trim2_drive trim2 500
+Rbias bias_en 0 500
+Rclk cmp_clk 0 500
+Rchk tone_chk 0 500
+Rlive az_live 0 500
+Ccmp cmp_out 0 5f
+
+* PA, antenna and LNA
+Vpa pa 0 dc 0 sin(0 {pa_amp} 2.45G)
+Rpa pa tx 50
+Rant ant 0 50
+Rrx rx 0 50
+
+Xdut ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk tone_chk az_live cmp_out vdd 0 arbringswitch
+
+* same step and window as the compression bench
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save pa ant
+tran 2p 10n 4n 2p
+wrdata compression_level.dat v(pa) v(ant)
+.endc
+
+.end
