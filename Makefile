@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -59,19 +59,53 @@ signoff: logic layout
 top: logic
 	signoff sim $(CONFIG) top --corner tt --samples 0
 
-# datasheet curves at one corner (CORNER=tt by default)
-CORNER ?= tt
-datasheet: logic
-	signoff sim $(CONFIG) sparam_rx --corner $(CORNER)
-	signoff sim $(CONFIG) sparam_tx --corner $(CORNER)
-	signoff sim $(CONFIG) switching --corner $(CORNER)
-	$(MAKE) plots
+# datasheet plots and Touchstone files, every mode and corner, on the extracted core
+# TOP_RUN can name a finished top run folder (spec/top/tt of a signoff build), since a top run
+# costs about 19 CPU-minutes; without it the top bench runs once at tt.
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot
+DATASHEET_JOBS ?= 2
+COMPRESSION_LEVELS := 0,2,4,6,8,10,12,14,16,18,20,22,24,26,28
+DATASHEET_RUN = make datasheet, $$(date -u +%F), commit $$(git describe --always --dirty)
+TOP_RUN ?=
+TOP_LABEL ?= $(if $(TOP_RUN),top run $(TOP_RUN),$(DATASHEET_RUN))
+DATASHEET_TOP = $(if $(TOP_RUN),$(TOP_RUN),build/datasheet-top/spec/top/tt)
 
+datasheet: layout logic
+	signoff sim $(CONFIG) sparam_tx --corner $(DATASHEET_CORNERS) -j $(DATASHEET_JOBS) --out build/datasheet-sparam_tx
+	signoff sim $(CONFIG) sparam_rx --corner $(DATASHEET_CORNERS) -j $(DATASHEET_JOBS) --out build/datasheet-sparam_rx
+	signoff sim $(CONFIG) switching --corner $(DATASHEET_CORNERS) -j $(DATASHEET_JOBS) --out build/datasheet-switching
+	$(COMPRESSION_SWEEP)
+	$(if $(TOP_RUN),,signoff sim $(CONFIG) top --corner tt --samples 0 --out build/datasheet-top)
+	$(MAKE) plots touchstone TOP_RUN=$(DATASHEET_TOP) TOP_LABEL="$(TOP_LABEL)"
+
+# transmit gain at tt from 0 to 28 dBm, one ngspice run a level
+COMPRESSION_SWEEP = signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=$(COMPRESSION_LEVELS) \
+	-j $(DATASHEET_JOBS) --out build/datasheet-compression
+compression-sweep: layout
+	$(COMPRESSION_SWEEP)
+
+# plots of doc/img from the run folders that make datasheet leaves
 plots:
 	mkdir -p doc/img
-	$(PYTHON) -m arbmeas.plots sparam_rx build/signoff/arbringswitch.sim.sparam_rx/spec/sparam_rx/$(CORNER) doc/img/sparam_rx_$(CORNER).png --label $(CORNER)
-	$(PYTHON) -m arbmeas.plots sparam_tx build/signoff/arbringswitch.sim.sparam_tx/spec/sparam_tx/$(CORNER) doc/img/sparam_tx_$(CORNER).png --label $(CORNER)
-	$(PYTHON) -m arbmeas.plots switching build/signoff/arbringswitch.sim.switching/spec/switching/$(CORNER) doc/img/switching_$(CORNER).png --label $(CORNER)
+	$(PYTHON) -m arbmeas.plots sparam_tx build/datasheet-sparam_tx/spec/sparam_tx doc/img/sparam_tx.png --footer "$(DATASHEET_RUN)"
+	$(PYTHON) -m arbmeas.plots sparam_rx build/datasheet-sparam_rx/spec/sparam_rx doc/img/sparam_rx.png --footer "$(DATASHEET_RUN)"
+	$(PYTHON) -m arbmeas.plots isolation_code build/datasheet-sparam_rx/spec/sparam_rx doc/img/isolation_code.png --footer "$(DATASHEET_RUN)"
+	$(PYTHON) -m arbmeas.plots compression build/datasheet-compression/spec/compression_level doc/img/compression.png --footer "$(DATASHEET_RUN)"
+	$(PYTHON) -m arbmeas.plots switching build/datasheet-switching/spec/switching doc/img/switching.png --footer "$(DATASHEET_RUN)"
+	$(PYTHON) -m arbmeas.plots calibration $(DATASHEET_TOP) doc/img/calibration.png --footer "$(TOP_LABEL)"
+
+# three-port files of both modes, every corner and, in receive mode, every code
+touchstone:
+	$(PYTHON) -m arbmeas.touchstone --tx build/datasheet-sparam_tx/spec/sparam_tx --rx build/datasheet-sparam_rx/spec/sparam_rx \
+		--output build/datasheet --run "$(DATASHEET_RUN)"
+
+# results block of doc/datasheet.md from a signoff build folder, e.g.
+# make datasheet-table REPORT=build/signoff RUN="7380cab 2026-12-23"
+REPORT ?= build/signoff
+RUN ?=
+datasheet-table:
+	@test -n "$(RUN)" || { echo 'RUN="<commit> <date>" names the run of REPORT' >&2; exit 1; }
+	$(PYTHON) -m arbmeas.datasheet $(REPORT) --run "$(RUN)"
 
 # receive-mode spread over corners, single factors and crossings, a few seconds a case
 CROSSINGS := benches/crossings.toml
