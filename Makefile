@@ -65,7 +65,9 @@ top: logic
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot
 DATASHEET_JOBS ?= 2
 COMPRESSION_LEVELS := 0,2,4,6,8,10,12,14,16,18,20,22,24,26,28
-DATASHEET_RUN = make datasheet, $$(date -u +%F), commit $$(git describe --always --dirty)
+# the commit, marked when the circuits or benches hold uncommitted changes
+REVISION = $$(git log -1 --format=%h)$$(test -z "$$(git status --porcelain -- ip benches layout rtl)" || echo " with uncommitted circuit changes")
+DATASHEET_RUN = make datasheet, $$(date -u +%F), commit $(REVISION)
 TOP_RUN ?=
 TOP_LABEL ?= $(if $(TOP_RUN),top run $(TOP_RUN),$(DATASHEET_RUN))
 DATASHEET_TOP = $(if $(TOP_RUN),$(TOP_RUN),build/datasheet-top/spec/top/tt)

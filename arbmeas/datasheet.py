@@ -278,7 +278,7 @@ def block(report_root, config, core_config, run, command):
         BEGIN,
         f"<!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->",
         "",
-        f"Run: `{command}` at commit {run}.",
+        f"Run: `{command}` at commit {run}, read from the signoff reports of {config} and {core_config}.",
         "",
     ]
     lines += results_table(rows, table, values, units, corners, os.path.join(spec, "table.md"))
@@ -323,7 +323,7 @@ def main(argv=None):
     if len(words) != 2 or not re.fullmatch(r"[0-9a-f]{7,40}", words[0]) \
             or not re.fullmatch(r"\d{4}-\d{2}-\d{2}", words[1]):
         raise DatasheetError(f"--run must be a commit and a date, not {args.run!r}")
-    run = f"{words[0]} ({words[1]})"
+    run = f"{words[0]} on {words[1]}"
 
     new_block = block(args.report, args.config, args.core_config, run, args.command)
     with open(args.datasheet) as handle:

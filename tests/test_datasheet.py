@@ -158,9 +158,9 @@ def rows_of(text):
 
 def test_known_table(tmp_path):
     report, config, core = make_report(tmp_path)
-    text = datasheet.block(report, config, core, "abc1234 (2026-12-23)", "bash .ci/run")
+    text = datasheet.block(report, config, core, "abc1234 on 2026-12-23", "bash .ci/run")
     rows = rows_of(text)
-    assert "Run: `bash .ci/run` at commit abc1234 (2026-12-23)." in text
+    assert text.count("Run: `bash .ci/run` at commit abc1234 on 2026-12-23, read from") == 1
     assert rows["tx_il"] == "| tx_il | transmit loss | at most 2.5 | dB | extracted core | 1.809 | 2.000 | met |"
     # samples at the typical corner only, the range over every value
     assert rows["cal_threshold"] == ("| cal_threshold | trip error | at least -1.5, at most 1.5 | dB | schematic "
@@ -196,7 +196,7 @@ def test_missing_values_fails(tmp_path):
     report, config, core = make_report(tmp_path)
     (tmp_path / "report" / "ip" / "spec" / "values.csv").unlink()
     with pytest.raises(DatasheetError):
-        datasheet.block(report, config, core, "abc1234 (2026-12-23)", "bash .ci/run")
+        datasheet.block(report, config, core, "abc1234 on 2026-12-23", "bash .ci/run")
 
 
 @pytest.mark.parametrize("values", [
@@ -207,7 +207,7 @@ def test_missing_values_fails(tmp_path):
 def test_garbled_values_fail(tmp_path, values):
     report, config, core = make_report(tmp_path, values=values)
     with pytest.raises(DatasheetError):
-        datasheet.block(report, config, core, "abc1234 (2026-12-23)", "bash .ci/run")
+        datasheet.block(report, config, core, "abc1234 on 2026-12-23", "bash .ci/run")
 
 
 @pytest.mark.parametrize("table", [
@@ -219,13 +219,13 @@ def test_garbled_values_fail(tmp_path, values):
 def test_garbled_table_fails(tmp_path, table):
     report, config, core = make_report(tmp_path, table=table)
     with pytest.raises(DatasheetError):
-        datasheet.block(report, config, core, "abc1234 (2026-12-23)", "bash .ci/run")
+        datasheet.block(report, config, core, "abc1234 on 2026-12-23", "bash .ci/run")
 
 
 def test_figure_outside_the_corners_fails(tmp_path):
     report, config, core = make_report(tmp_path, values=VALUES + "tx_il,ff_hot,1.9,dB,schematic\n")
     with pytest.raises(DatasheetError):
-        datasheet.block(report, config, core, "abc1234 (2026-12-23)", "bash .ci/run")
+        datasheet.block(report, config, core, "abc1234 on 2026-12-23", "bash .ci/run")
 
 
 def test_run_must_name_commit_and_date(tmp_path):

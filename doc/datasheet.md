@@ -1,54 +1,190 @@
 # arbringswitch datasheet
 
-arbringswitch is a 2.4 GHz transmit/receive SPDT switch for SKY130 with an on-chip calibration of its receive-mode isolation. Limits are the specification's. Figures come from the runs named under each table. Note that every figure and plot below is still the first cut's, from runs of 2026-12-22 on the schematic. The core has since been drawn, the trim bank, tanks and calibration analog redesigned, and every RF row now runs on the extracted core. The README's results table holds the current figures until this datasheet is remade.
+arbringswitch is a transmit/receive SPDT switch for the antenna port of a 2.4 GHz radio in SKY130. The antenna, PA and LNA ports are 50 ohm, and the switch is a passive ring of four quarter-wave sections loaded by nfet_01v8 shunts. In transmit mode every shunt is on, so no off device sees the PA swing and the transmit path compresses only through on-resistance. In receive mode the shunts are off, a tank coil resonates each one's off capacitance, and the two paths from the antenna to the PA port cancel. That cancellation moves with process and temperature, so a 3-bit trim code shared by the four tanks is set by an on-chip calibration against a tone from the PA. Every block is transistor-level SPICE apart from the coils, which are models of Q 12, and the calibration search, which is synthesisable SystemVerilog (cal_fsm).
 
-## Electrical characteristics
+## Block diagram
 
-2.4 to 2.5 GHz, 50-ohm ports, worst over the band.
+```
+   ant o----N1================ S1 ================N2----o tx (PA)
+            ||                                     ||   \__ MIM divider --> env_det reference
+            S4 (70.7 ohm)                          S2 (50 ohm)
+            ||                                     ||
+            NB=========== S3 (70.7 ohm) ===========NA
+            |                                       |
+      ring units 3, 4                        ring units 1, 2
+            |
+   N1--S5-- R1 ---L1--- R2 ----o rx (LNA)
+            |           |   \__ MIM coupling --> env_det sense
+       rx shunt 1   rx shunt 2
 
-| Parameter | Conditions | Min | tt | Max | Limit | Unit |
-|---|---|---|---|---|---|---|
-| TX insertion loss, TX to ANT | transmit mode | 1.849 | 1.943 | 2.338 | at most 2.5 | dB |
-| TX-mode isolation, ANT to RX | transmit mode | 38.53 | 42.85 | 42.85 | at least 25 | dB |
-| RX insertion loss, ANT to RX | receive mode, calibrated code | 2.627 | 2.627 | 3.168 | at most 3.0 | dB |
-| RX-mode isolation, ANT to TX | receive mode, calibrated code | 19.88 | 23.28 | 25.15 | at least 20 | dB |
-| RX-mode isolation before trim | reset code 4 | 13.55 | 23.33 | 23.33 | printed | dB |
-| Gain compression at 20 dBm | 2.45 GHz, TX to ANT | 0.0039 | 0.0039 | 0.0063 | at most 1.0 | dB |
-| Gain compression at 24 dBm | 2.45 GHz, TX to ANT | 0.0065 | 0.0065 | 0.0107 | (stretch) at most 1.0 | dB |
-| Switching time | tx_en edge to envelope within 1 dB, 0 dBm tones | 6.56 | 6.97 | 7.78 | at most 50 | ns |
-| Supply current while calibrating | tt, analog plus logic | | 36.4 | | at most 100 | uA |
-| Calibration time | 10 MHz clock | | 3.5 | | | us |
-| Calibration trip error | 30 mismatch samples, 0 dBm and -3 dBm tones | -3.09 | -0.03 | 3.97 | -1.5 to 1.5 | dB |
+   ring unit: shunt nfet_01v8, res_high_po gate resistor, trim bank of 1, 2 and 4 unit MIMs, tank coil
+   tx_en -> gate_driver -> every shunt gate       trim[2:0] -> gate_driver -> four trim banks
+   env_det -> comparator -> cal_fsm -> trim[2:0], bias_en, cmp_clk, tone_chk, az_live
+```
 
-Min and Max are over the four corners tt, ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The trip error's tt column is the nominal draw. Rows outside their limit are listed in signoff/pending. Runs: `signoff sim signoff/arbringswitch.toml BENCH --corner CORNER` for sparam_tx, compression, switching and top at each corner, and threshold with its 30 samples at tt, 2026-12-22.
+S1 to S5 are lumped C-L-C quarter-wave sections. The drawn core (sw_core) holds the shunts, gate resistors, trim banks, straps and ground returns. Its layout is described in doc/layout.md.
 
-Compression stays in the thousandths of a dB up to 24 dBm because every shunt is on while transmitting. The ring nodes sit within a few tenths of a volt, and the only large-signal element is the shunts' on-resistance. Pads and ESD are not in the netlist, so a real P1dB will be set by them and by the PA.
+![sw_core layout](img/sw_core_layout.png)
 
-## Receive mode at every trim code
+*The drawn core, 247 by 107 um. Made by `make layout-image` on 2026-12-23 at commit dd9e9a3, and the core has not changed since.*
 
-![receive mode at every trim code, tt](img/sparam_rx_tt.png)
+## Ports
 
-| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| ANT-TX isolation, tt (dB) | 14.17 | 16.94 | 20.10 | 23.28 | 23.33 | 19.87 | 16.76 | 14.21 |
-| ANT-RX loss, tt (dB) | 3.055 | 2.852 | 2.710 | 2.627 | 2.700 | 2.836 | 3.018 | 3.238 |
-| ANT-TX isolation, ss_hot (dB) | 23.21 | 23.76 | 19.60 | 16.11 | 13.55 | 11.47 | 9.94 | 8.80 |
-| ANT-TX isolation, ff_hot (dB) | 9.62 | 11.05 | 12.83 | 14.85 | 17.35 | 19.88 | 22.50 | 24.07 |
+| Port | Direction | Function |
+|---|---|---|
+| ant | RF | antenna, 50 ohm, at DC ground through the coils |
+| tx | RF in | PA, 50 ohm |
+| rx | RF out | LNA, 50 ohm |
+| tx_en | in | 1 selects transmit mode, 0 selects receive mode |
+| cal_start | in | a rising edge starts a calibration |
+| clk | in | calibration clock, 10 MHz |
+| rst_n | in | asynchronous reset, active low, required at power-up |
+| cal_done | out | the last calibration applied its code |
+| cal_err | out | the last calibration was refused or aborted, found no tone, or found every code passing or none, and the previous code is kept |
+| trim[2:0] | out | the code on the four trim banks |
+| vdd | supply | 1.8 V, 1.62 to 1.98 V |
+| vss | supply | ground and substrate |
 
-At tt the null is centred between codes 3 and 4, as designed. At the slow corners it moves to code 1 and at ff_hot past code 7, which shows that the trim range must grow before the corners close. Runs: `signoff sim signoff/arbringswitch.toml sparam_rx --corner CORNER` at tt, ss_hot and ff_hot, 2026-12-22.
+## Modes
 
-## Transmit mode
+| Mode | tx_en | Shunts | Signal path | PA level at tx |
+|---|---|---|---|---|
+| Transmit | 1 | on | tx to ant | up to 20 dBm (specified), simulated up to 28 dBm |
+| Receive | 0 | off, tanks tuned by trim | ant to rx | 0 dBm or below |
+| Calibrating | 0 | off, trim swept | tone at tx, leakage sensed at rx | tone of -3 to 0 dBm at 2.45 GHz within 5 MHz |
 
-![transmit mode, tt](img/sparam_tx_tt.png)
+The PA must stay at 0 dBm or below while tx_en is 0 and across every tx_en edge, because in receive mode the off shunts see the swing at the ring nodes and a larger level would turn them back on. A tx_en edge settles in under 8 ns at every corner (switch_time in the results below).
 
-Run: `make datasheet CORNER=tt` (signoff sim of sparam_tx at tt), 2026-12-22.
-
-## Switching
-
-![switching, tt](img/switching_tt.png)
-
-The receive-to-transmit edge settles in 2.9 ns and the transmit-to-receive edge in 7.0 ns at tt. The slower edge is set by the 7 kohm gate resistors discharging the shunt gates. Run: `make datasheet CORNER=tt` (signoff sim of switching at tt), 2026-12-22.
+The receive path is detuned while a calibration sweeps the codes, so no signal should be received until cal_done or cal_err is asserted.
 
 ## Calibration
 
-A calibration starts on a rising edge of cal_start with tx_en low and a tone of 2.45 GHz within 5 MHz at -3 dBm to 0 dBm at tx. The bias starts, then each code gets two clock cycles to settle and one comparator decision. cmp_out reads 1 when the leakage at rx is above the trip, which sits at a TX-to-RX rejection of 21.9 dB (a 4/50 ratio of unit MIM capacitors). The centre of the longest run of passing codes is applied. A refused, aborted, all-pass or no-pass calibration raises cal_err and keeps the previous code.
+A calibration starts on a rising edge of cal_start with tx_en low, a running clk and the tone at tx. The bias is turned on, the comparator is auto-zeroed once with the bias settled, and one decision with the sense tap grounded checks that a tone is present. The codes 0 to 7 are then applied in turn with one decision each. A decision passes when the leakage at rx lies below the trip, which is a TX-to-RX rejection of 24.08 dB set by a ratio of MIM capacitors (48 to 3). The centre of the longest run of passing codes is applied, the lowest run on a tie. For a run of even length the two middle codes are compared directly (the comparator is auto-zeroed with the taps live at the lower one and decides at the upper one) and the code that leaks less is kept.
+
+| Phase | Cycles | What happens |
+|---|---|---|
+| Start | 2 to 3 | cal_start passes a two-flip-flop synchroniser, then bias_en is asserted |
+| Bias start-up | 8 | bias settles, and the comparator fires once to auto-zero |
+| Tone check | 6 | tone_chk is asserted, one decision with the sense tap grounded and an offset toward fail |
+| Sweep | 26 | codes 0 to 7, three cycles each (two to settle, one decision), and two to read the last decision |
+| Decision | 1 | an odd run's centre is applied with cal_done |
+| Pair comparison | 9 | even run only, az_live is asserted at the lower middle code and the upper one is decided |
+
+At 10 MHz a calibration takes 41 cycles (4.1 us) from bias_en to cal_done for an odd run and 50 cycles (5.0 us) for an even run. The start synchroniser adds 0.2 to 0.3 us ahead of that, so the longest calibration ends 5.3 us after cal_start.
+
+| Case | Outcome | trim[2:0] afterwards |
+|---|---|---|
+| some codes pass and some fail | cal_done | centre of the run, or the better middle code of an even run |
+| cal_start with tx_en high | cal_err at once | unchanged |
+| tx_en rises during a calibration | cal_err | the code held before the calibration |
+| tone check fails (no tone) | cal_err | unchanged |
+| every code passes, or none | cal_err | the code held before the calibration |
+| rst_n low | cal_done and cal_err low | reset code 4 |
+
+cal_done and cal_err stay as they are until the next cal_start or reset. The bias is on only while a calibration runs.
+
+Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
+
+<!-- model records: calibration against tone level and frequency -->
+Calibration against tone level and frequency, from the Verilog-A model: not measured yet.
+<!-- end of model records -->
+
+## Supply and current
+
+The IP runs from one supply of 1.8 V (1.62 to 1.98 V). While calibrating at tt it draws 62.9 uA, of which 48.6 uA is the analog blocks' mean supply current over the calibration transient and 14.3 uA is the logic's, estimated from its synthesized netlist (row cal_current and the calibration table below). Outside a calibration the bias is off and the analog blocks draw only leakage, which is not measured. The gate driver's charge per tx_en edge is not measured either.
+
+<!-- logic records: OpenSTA power and the routed logic -->
+Logic power of the routed cal_fsm from OpenSTA: not measured yet.
+<!-- end of logic records -->
+
+## Results
+
+Every limit is the specification's, from 2.4 to 2.5 GHz with 50-ohm ports. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Mismatch rows use fixed seeds, at tt apart from the no-tone row, which runs 16 samples at every corner. The view column gives the netlist that the bench simulates:
+
+- extracted core: sw_core is the netlist extracted from its layout (C only, with the straps and returns as kit metal resistors), and every other block runs from its SPICE netlist of transistors and kit passives;
+- schematic: the calibration blocks alone, as SPICE netlists;
+- model: the Verilog-A model of the switch;
+- RTL and routed logic: cal_fsm in Icarus and after the OpenROAD flow.
+
+signoff's own report calls every row of this configuration "on the schematic". The view column instead follows what each bench holds. Rows judged at fewer corners leave the other corners empty.
+
+<!-- results begin -->
+<!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->
+
+Run: `bash .ci/run` at commit 7380cab on 2026-12-23, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
+
+| Row | Parameter | Limit | Unit | View | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| tx_il | transmit insertion loss, TX to ANT in transmit mode, worst over 2.4 to 2.5 GHz | at most 2.5 | dB | extracted core | 1.809 | 1.913 | 1.993 | 1.909 | met |
+| rx_il | receive insertion loss, ANT to RX in receive mode, worst over 2.4 to 2.5 GHz, at the code that the on-chip calibration chose | at most 3 | dB | extracted core | 2.338 | 2.495 | 2.581 | 2.291 | met |
+| tx_iso | transmit-mode isolation, ANT to RX, worst over 2.4 to 2.5 GHz | at least 25 | dB | extracted core | 43.68 | 43.62 | 39.26 | 41.80 | met |
+| rx_iso | receive-mode isolation, ANT to TX, worst over 2.4 to 2.5 GHz, at the code that the on-chip calibration chose | at least 20 | dB | extracted core | 26.02 | 27.12 | 25.53 | 25.93 | met |
+| rx_iso_mismatch | receive-mode isolation after calibration, every fixed-seed mismatch sample | at least 20 | dB | extracted core | 26.03 to 26.06 (16 samples) |  |  |  | met |
+| rx_iso_untrimmed | receive-mode isolation at the reset code, before calibration; printed | no limit | dB | extracted core | 22.12 | 14.44 | 13.98 | 22.94 | printed (stretch) |
+| tx_compression | TX to ANT gain compression at 2.45 GHz, 20 dBm input against a small level | at most 1 | dB | extracted core | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
+| switch_time | control edge to the RF envelope of the path turned on within 1 dB of final, worst of both edges | at most 50 | ns | extracted core | 7.373 | 6.557 | 7.781 | 7.781 | met |
+| cal_current | supply current while calibrating, analog blocks from the transient plus the logic from its synthesized netlist (budget sum about 50 uA) | at most 100 | uA | extracted core | 62.90 |  |  |  | met |
+| cal_threshold | detector and comparator trip level (rx leakage against the tone at tx) from its nominal, untrimmed, every fixed-seed mismatch sample | at least -1.5, at most 1.5 | dB | schematic | -1.375 to 2.125 (30 samples) |  |  |  | missed |
+| function_typical | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.275 |  |  |  | met |
+| function | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.275 | -2.449 | -2.526 | -2.197 | met |
+| model_agreement | Verilog-A model against transistors, receive-mode isolation at 2.45 GHz, worst magnitude over the eight codes | at most 2 | dB | model | not measured | not measured | not measured | not measured | not measured |
+| logic_failures | failed checks of the self-checking calibration bench | at most 0 |  | model | not measured |  |  |  | not measured |
+| logic_reset_unknowns | outputs unknown after reset | at most 0 |  | RTL | not measured |  |  |  | not measured |
+| flow_violations | routing and antenna violations of the routed logic | at most 0 |  | routed logic | not measured |  |  |  | not measured |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | not measured |  |  |  | not measured |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | not measured |  |  |  | not measured |
+| p1db_24dbm | TX to ANT gain compression at 2.45 GHz and 24 dBm input (an input P1dB of 24 dBm) | at most 1 | dB | extracted core | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met (stretch) |
+| rx_iso_28db | receive-mode isolation after calibration at the typical corner | at least 28 | dB | extracted core | 26.02 |  |  |  | missed (stretch) |
+| cal_threshold_nominal | detector and comparator trip level from its nominal with mismatch off, at every corner | at least -1.5, at most 1.5 | dB | schematic | -0.125 | -0.125 to 0.125 | 0.375 to 0.625 | -0.125 | met |
+| no_tone_cal_err | tone-check decision with nothing at tx or rx, 1 for fail, which makes cal_fsm end in cal_err with the previous code kept | at least 1 |  | schematic | 16 of 16 at 1 | 14 of 16 at 1 | 15 of 16 at 1 | 15 of 16 at 1 | missed |
+
+Calibration of the top bench at each corner (0 dBm tone at 2.45 GHz, nominal draw):
+
+| Corner | Tone check | Passing codes | Applied code | Outcome | Duration (us) | Analog current (uA) | Logic current (uA) | Isolation at the applied code (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | passed | 2 to 4 | 3 | cal_done | 4.10 | 48.56 | 14.34 | 26.02 |
+| ss_cold | passed | 1 to 3 | 2 | cal_done | 4.10 | 34.90 | 14.94 | 27.12 |
+| ss_hot | passed | 1 to 2, 2 leaked less than 1 | 2 | cal_done | 5.00 | 37.24 | 14.94 | 25.53 |
+| ff_hot | passed | 4 to 6 | 5 | cal_done | 4.10 | 68.67 | 13.94 | 25.93 |
+
+The drawn core's own configuration (signoff/sw_core.toml) is judged at tt, ss_hot, ff_cold and ended SIGNOFF PASS. DRC: pass (no violation). LVS: pass (223 devices and 9 ports match).
+
+| Row | Parameter | Limit | Unit | View | tt | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|---|---|
+| ring_node_on_resistance | DC resistance from na or nb to ground in transmit mode, the two ring units in parallel with their straps, buses and returns | at most 1.5 | ohm | extracted core | 1.047 | 1.470 | 0.6228 | met |
+<!-- results end -->
+
+The trip rows (cal_threshold and cal_threshold_nominal) give the trip's error in dB of TX-to-RX rejection from its nominal 24.08 dB, with tones of -3 dBm and 0 dBm at tx and a search step of 0.25 dB. A no-tone sample at 1 is a tone check that failed, as it must. Pads, ESD, bond wires and the package are not in any netlist. The coils are models of Q 12 at 2.45 GHz, so every RF figure assumes coils of that quality.
+
+## Plots
+
+The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit 3826d7a, whose circuits are those of the results run (7380cab). The calibration trace comes from the top run at tt of that results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
+
+![Transmit mode](img/sparam_tx.png)
+
+*Transmit mode at the four corners: loss from tx to ant, isolation from ant to rx, and return loss at ant and tx. Dashed lines are the limits. Run: `signoff sim signoff/arbringswitch.toml sparam_tx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+
+![Receive mode at the applied code](img/sparam_rx.png)
+
+*Receive mode at the four corners, each at the code that its calibration applies (3, 2, 2 and 5): isolation from ant to tx, loss from ant to rx, and return loss at ant and rx. The codes are predicted from the same run at the 24.08 dB trip and are those that the top bench applied in the results run. Run: `signoff sim signoff/arbringswitch.toml sparam_rx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+
+![Isolation against code](img/isolation_code.png)
+
+*Receive-mode isolation from ant to tx at each of the eight codes, worst over the band (solid) and at 2.45 GHz (dotted), with the applied code marked. Same run as above.*
+
+![Compression](img/compression.png)
+
+*Transmit gain from tx to ant at 2.45 GHz at tt against the PA's available power, from 0 to 28 dBm, and its compression against the 0 dBm level. The gain falls by 4.1 mdB at 20 dBm and by 11.5 mdB at 28 dBm. Run: `make compression-sweep` (`signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=0,2,...,28`, one run a level) inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+
+<!-- model records: P1dB and isolation against frequency -->
+The Verilog-A model, stepped to its 1 dB compression point: not measured yet.
+Receive-mode isolation against frequency beyond the band, from the model: not measured yet.
+<!-- end of model records -->
+
+![Switching](img/switching.png)
+
+*RF envelope after each tx_en edge at the four corners with 0 dBm tones: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band is 1 dB about the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+
+![Calibration](img/calibration.png)
+
+*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it. Codes 2 to 4 pass and code 3 is applied with cal_done. Run: the top bench at tt in `bash .ci/run` (`signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`), 2026-12-23, commit 7380cab.*
