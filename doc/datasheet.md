@@ -75,7 +75,7 @@ At 10 MHz a calibration takes 41 cycles (4.1 us) from bias_en to cal_done for an
 | Case | Outcome | trim[2:0] afterwards |
 |---|---|---|
 | some codes pass and some fail | cal_done | centre of the run, or the better middle code of an even run |
-| cal_start with tx_en high | cal_err at once | unchanged |
+| cal_start with tx_en high | cal_err, no sweep | unchanged |
 | tx_en rises during a calibration | cal_err | the code held before the calibration |
 | tone check fails (no tone) | cal_err | unchanged |
 | every code passes, or none | cal_err | the code held before the calibration |
@@ -99,14 +99,17 @@ Logic power of the routed cal_fsm from OpenSTA: not measured yet.
 
 ## Results
 
-Every limit is the specification's, from 2.4 to 2.5 GHz with 50-ohm ports. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Mismatch rows use fixed seeds, at tt apart from the no-tone row, which runs 16 samples at every corner. The view column gives the netlist that the bench simulates:
+Every limit is the specification's, from 2.4 to 2.5 GHz with 50-ohm ports. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Mismatch rows use fixed seeds, at tt apart from the no-tone row, which runs 16 samples at every corner.
 
-- extracted core: sw_core is the netlist extracted from its layout (C only, with the straps and returns as kit metal resistors), and every other block runs from its SPICE netlist of transistors and kit passives;
-- schematic: the calibration blocks alone, as SPICE netlists;
-- model: the Verilog-A model of the switch;
-- RTL and routed logic: cal_fsm in Icarus and after the OpenROAD flow.
+| View | What the bench simulates |
+|---|---|
+| extracted core | sw_core as extracted from its layout (C only, with the straps and returns as kit metal resistors), and every other block as its SPICE netlist of transistors and kit passives |
+| schematic | the calibration blocks alone, as SPICE netlists |
+| model | the Verilog-A model of the switch |
+| RTL | cal_fsm in Icarus |
+| routed logic | cal_fsm after the OpenROAD flow |
 
-signoff's own report calls every row of this configuration "on the schematic". The view column instead follows what each bench holds. Rows judged at fewer corners leave the other corners empty.
+Rows judged at fewer corners leave the other corners empty. signoff's own report calls every row of this configuration "on the schematic", while the view column follows the netlist that each bench holds.
 
 <!-- results begin -->
 <!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->
@@ -183,8 +186,8 @@ Receive-mode isolation against frequency beyond the band, from the model: not me
 
 ![Switching](img/switching.png)
 
-*RF envelope after each tx_en edge at the four corners with 0 dBm tones: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band is 1 dB about the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+*RF envelope after each tx_en edge at the four corners with 0 dBm tones, on the extracted core: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band lies within 1 dB of the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
 
 ![Calibration](img/calibration.png)
 
-*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it. Codes 2 to 4 pass and code 3 is applied with cal_done. Run: the top bench at tt in `bash .ci/run` (`signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`), 2026-12-23, commit 7380cab.*
+*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it, on the extracted core with cal_fsm in d_cosim. Codes 2 to 4 pass and code 3 is applied with cal_done. Run: the top bench at tt with the nominal draw, in the `signoff run signoff/arbringswitch.toml` of `bash .ci/run`, 2026-12-23, commit 7380cab.*
