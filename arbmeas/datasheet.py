@@ -13,8 +13,8 @@ from collections import defaultdict
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 
-# Which netlist a figure is simulated on. sw_core is the only drawn cell, and these benches hold its
-# extracted netlist; threshold and no_tone hold the calibration blocks alone.
+# Which netlist a figure is simulated on. sw_core is the only drawn cell, and the RF benches and top
+# hold its extracted netlist. threshold and no_tone hold the calibration blocks alone.
 VIEWS = {
     "sparam_tx": "extracted core",
     "sparam_rx": "extracted core",
@@ -60,10 +60,11 @@ def load_config(path):
 
 def view_of(figure):
     bench = figure.split(".")[0]
-    view = VIEWS.get(figure, VIEWS.get(bench))
-    if view is None:
-        raise DatasheetError(f"no view is known for the figure {figure}")
-    return view
+    # a bench named model_something runs the model too
+    for key in (figure, bench, "model" if bench.startswith("model_") else None):
+        if key in VIEWS:
+            return VIEWS[key]
+    raise DatasheetError(f"no view is known for the figure {figure}")
 
 
 # report files
@@ -276,7 +277,7 @@ def block(report_root, config, core_config, run, command):
 
     lines = [
         BEGIN,
-        f"<!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->",
+        "<!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->",
         "",
         f"Run: `{command}` at commit {run}, read from the signoff reports of {config} and {core_config}.",
         "",

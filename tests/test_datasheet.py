@@ -244,3 +244,15 @@ def test_unequal_samples_in_both_orders():
     forward = datasheet.cell([("1", 0.5), ("2", -1.0)])
     backward = datasheet.cell([("2", -1.0), ("1", 0.5)])
     assert forward == backward == "-1.000 to 0.5 (2 samples)"
+
+
+@pytest.mark.parametrize("figure, view", [("top.iso_db", "extracted core"), ("threshold.error_db", "schematic"),
+                                          ("model_records.p1db_dbm", "model"), ("logic.reset_unknowns", "RTL"),
+                                          ("flow.setup_slack_ns", "routed logic")])
+def test_views(figure, view):
+    assert datasheet.view_of(figure) == view
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.view_of("newbench.value")

@@ -22,7 +22,7 @@ arbringswitch is a transmit/receive SPDT switch for the antenna port of a 2.4 GH
    env_det -> comparator -> cal_fsm -> trim[2:0], bias_en, cmp_clk, tone_chk, az_live
 ```
 
-S1 to S5 are lumped C-L-C quarter-wave sections. The drawn core (sw_core) holds the shunts, gate resistors, trim banks, straps and ground returns. Its layout is described in doc/layout.md.
+S1 to S5 are lumped C-L-C quarter-wave sections. The drawn core (sw_core) holds the shunts, gate resistors, trim banks, straps and ground returns. Its layout is described in [layout.md](layout.md).
 
 ![sw_core layout](img/sw_core_layout.png)
 
@@ -83,7 +83,7 @@ At 10 MHz a calibration takes 41 cycles (4.1 us) from bias_en to cal_done for an
 
 cal_done and cal_err stay as they are until the next cal_start or reset. The bias is on only while a calibration runs.
 
-Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
+Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in [cal-threshold-offset](notes/cal-threshold-offset.md) and [cal-no-tone-offset](notes/cal-no-tone-offset.md). A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
 
 <!-- model records: calibration against tone level and frequency -->
 Calibration against tone level and frequency, from the Verilog-A model: not measured yet.
