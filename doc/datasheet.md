@@ -161,15 +161,15 @@ The trip rows (cal_threshold and cal_threshold_nominal) give the trip's error in
 
 ## Plots
 
-The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit 3826d7a, whose circuits are those of the results run (7380cab). The calibration trace comes from the top run at tt of that results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
+The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit c152e31, whose circuits are those of the results run (7380cab). The calibration trace comes from the top run at tt of that results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
 
 ![Transmit mode](img/sparam_tx.png)
 
-*Transmit mode at the four corners: loss from tx to ant, isolation from ant to rx, and return loss at ant and tx. Dashed lines are the limits. Run: `signoff sim signoff/arbringswitch.toml sparam_tx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+*Transmit mode at the four corners: loss from tx to ant, isolation from ant to rx, and return loss at ant and tx. Dashed lines are the limits. Run: `signoff sim signoff/arbringswitch.toml sparam_tx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit c152e31.*
 
 ![Receive mode at the applied code](img/sparam_rx.png)
 
-*Receive mode at the four corners, each at the code that its calibration applies (3, 2, 2 and 5): isolation from ant to tx, loss from ant to rx, and return loss at ant and rx. The codes are predicted from the same run at the 24.08 dB trip and are those that the top bench applied in the results run. Run: `signoff sim signoff/arbringswitch.toml sparam_rx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+*Receive mode at the four corners, each at the code that its calibration applies (3, 2, 2 and 5): isolation from ant to tx, loss from ant to rx, and return loss at ant and rx. The codes are predicted from the same run at the 24.08 dB trip and are those that the top bench applied in the results run. Run: `signoff sim signoff/arbringswitch.toml sparam_rx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit c152e31.*
 
 ![Isolation against code](img/isolation_code.png)
 
@@ -177,7 +177,7 @@ The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 202
 
 ![Compression](img/compression.png)
 
-*Transmit gain from tx to ant at 2.45 GHz at tt against the PA's available power, from 0 to 28 dBm, and its compression against the 0 dBm level. The gain falls by 4.1 mdB at 20 dBm and by 11.5 mdB at 28 dBm. Run: `make compression-sweep` (`signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=0,2,...,28`, one run a level) inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+*Transmit gain from tx to ant at 2.45 GHz at tt against the PA's available power, from 0 to 28 dBm, and its compression against the 0 dBm level. The gain falls by 4.1 mdB at 20 dBm and by 11.5 mdB at 28 dBm. Run: `make compression-sweep` (`signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=0,2,...,28`, one run a level) inside `make datasheet`, 2026-12-23, commit c152e31.*
 
 <!-- model records: P1dB and isolation against frequency -->
 The Verilog-A model, stepped to its 1 dB compression point: not measured yet.
@@ -186,7 +186,7 @@ Receive-mode isolation against frequency beyond the band, from the model: not me
 
 ![Switching](img/switching.png)
 
-*RF envelope after each tx_en edge at the four corners with 0 dBm tones, on the extracted core: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band lies within 1 dB of the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit 3826d7a.*
+*RF envelope after each tx_en edge at the four corners with 0 dBm tones, on the extracted core: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band lies within 1 dB of the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit c152e31.*
 
 ![Calibration](img/calibration.png)
 
