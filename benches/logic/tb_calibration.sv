@@ -204,9 +204,49 @@ module tb_calibration;
     localparam int SWEEP_CYCLES = 41;
     localparam int PAIR_CYCLES = 50;
 
+    // what the expected outcomes covered
+    localparam int COVERED = 10;
+    int covered [COVERED];
+    string covered_name [COVERED] = '{"tone check fails", "all-pass", "no-pass", "odd run", "even run",
+                                      "run from code 0", "run to code 7", "tie between runs",
+                                      "several runs", "pair of equal leakage"};
+
+    task automatic note_coverage(input int run_start, input int run_length);
+        int runs = 0;
+        int longest = 0;
+        for (int code = 0; code < 8; code++)
+            if (expected_pass[code] && (code == 0 || !expected_pass[code - 1]))
+                runs++;
+        for (int start = 0; start < 8; start++)
+            if (expected_pass[start] && (start == 0 || !expected_pass[start - 1])) begin
+                int length = 0;
+                while (start + length < 8 && expected_pass[start + length])
+                    length++;
+                if (length == run_length)
+                    longest++;
+            end
+        if (expected_check_fail) covered[0]++;
+        else if (expected_pass == 8'hff) covered[1]++;
+        else if (expected_pass == 8'h00) covered[2]++;
+        else begin
+            if (run_length % 2 == 1) covered[3]++;
+            else covered[4]++;
+            if (run_start == 0) covered[5]++;
+            if (run_start + run_length == 8) covered[6]++;
+            if (longest > 1) covered[7]++;
+            if (runs > 1) covered[8]++;
+            if (run_length % 2 == 0 && sense_mv(expected_lower) == sense_mv(expected_lower + 1)) covered[9]++;
+        end
+    endtask
+
     task automatic work_out_expected();
         int run_start = -1;
         int run_length = 0;
+        work_out_rule(run_start, run_length);
+        note_coverage(run_start, run_length);
+    endtask
+
+    task automatic work_out_rule(inout int run_start, inout int run_length);
         expected_check_fail = check_fails();
         for (int code = 0; code < 8; code++)
             expected_pass[code] = !code_fails(code);
@@ -251,6 +291,7 @@ module tb_calibration;
     // results
     int failures = 0;
     int cases = 0;
+    int kind_count [7];
     int case_kind;
     int case_number;
     string case_text;
@@ -324,8 +365,6 @@ module tb_calibration;
     // cal_start rises at a falling clock edge and is held for a few cycles. The
     // case kinds that disturb the calibration act a chosen number of rising edges
     // after the one that first samples cal_start.
-    int watchdog_cycles = 0;
-
     task automatic run_case(input int kind, input int act_cycle);
         int cycles = 0;
         int start_cycles;
@@ -404,7 +443,6 @@ module tb_calibration;
             end
         join
         repeat (6) @(negedge clk);
-        watchdog_cycles += cycles + 6;
 
         // outcome
         // tx_en acts on the second rising edge after the one that samples it, and
@@ -457,8 +495,8 @@ module tb_calibration;
         repeat (pick(4, 10)) @(negedge clk);
         if (bias_en !== 1'b0 || fires != 0 || trim_changes != 0 || trim !== 3'(kept_code))
             fail("not idle with the kept code after the calibration");
-        watchdog_cycles += 10;
         cases++;
+        kind_count[kind]++;
     endtask
 
     // cases
@@ -469,7 +507,6 @@ module tb_calibration;
     int restart_cases = 300;
     int reset_cases = 300;
     int refusal_cases = 100;
-    int kind_count [7];
 
     initial begin
         planned = model_cases + no_tone_cases + 512 + abort_cases + restart_cases + reset_cases
@@ -529,6 +566,10 @@ module tb_calibration;
             failures++;
             $display("FAIL ran %0d of %0d cases", cases, planned);
         end
+        for (int kind = 0; kind < 7; kind++)
+            $display("%0d %s cases", kind_count[kind], kind_name[kind]);
+        for (int index = 0; index < COVERED; index++)
+            $display("%0d cases with %s expected", covered[index], covered_name[index]);
         $display("cases %0d", cases);
         $display("failures %0d", failures);
         $finish;
