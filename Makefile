@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic layout layout-image synth flow test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -37,7 +37,11 @@ layout-image: layout
 	$(KLAYOUT_PYTHON) layout/snapshot.py build/layout/sw_core.gds doc/img/sw_core_layout.png
 
 synth: build/logic/cal_fsm_synth.v
-	$(PYTHON) -m arbmeas.logic_current
+	grep -A2 'Chip area' build/logic/yosys.log
+
+# cal_fsm through the stock OpenROAD flow, timed at slow and fast (about 4 CPU-minutes)
+flow:
+	bash flow/run.sh build/flow
 
 # the test command: measurement tests, the directed logic test, then sign-off
 test: pytest logic-test signoff

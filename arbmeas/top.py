@@ -2,18 +2,20 @@
 
 import argparse
 import math
-import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from arbmeas import logic_current
 from arbmeas.sparams import band_db, read_wrdata
 
 TONE_HZ = 2.45e9
 WINDOW_S = 50e-9
 RESET_CODE = 4
+# report_power's figures are at the tt Liberty's own supply
+LIBERTY_VDD = 1.8
+LOGIC_INPUTS = ["clk", "rst_n", "cal_start", "tx_en", "cmp_out"]
 
 
 class TopError(ValueError):
@@ -244,7 +246,7 @@ def average_current(logic, start, stop):
     return current
 
 
-def calibration(folder, vdd, netlist, liberty, tone=TONE_HZ):
+def calibration(folder, vdd, power_report, replay, tone=TONE_HZ):
     folder = Path(folder)
     logic = read_table(folder / "logic.txt")
     rf = read_table(folder / "rf.txt")
@@ -264,24 +266,113 @@ def calibration(folder, vdd, netlist, liberty, tone=TONE_HZ):
         raise TopError(f"logic applied code {applied} with {'cal_done' if done else 'cal_err'}, "
                        f"the decisions give {expected} with {'cal_done' if expect_done else 'cal_err'}")
 
+    if read_replay(replay) != (applied, done, error):
+        raise TopError(f"the synthesized netlist replayed gave {read_replay(replay)}, "
+                       f"not code {applied} with cal_done {int(done)} and cal_err {int(error)}")
+    print("the synthesized netlist, replayed with the same inputs, applied the same code and flags")
+
     tx_gain, rx_gain = route_gains(logic, rf, vdd, tone)
     print(f"route gains at low level: TX to ANT {tx_gain:.3f} dB, ANT to RX {rx_gain:.3f} dB")
 
     analog = average_current(logic, start, stop)
-    logic_part = logic_current.estimate(netlist, liberty, frequency=10e6, vdd=vdd)
+    logic_part = read_total_power(power_report) / LIBERTY_VDD
     print(f"calibration lasts {(stop - start) * 1e6:.2f} us; analog supply current from the "
-          f"transient {analog * 1e6:.2f} uA; logic current from the synthesized netlist "
-          f"{logic_part.total * 1e6:.2f} uA (leakage, clock pins and flip-flop clock energy, "
-          f"other nets at activity 0.1)")
+          f"transient {analog * 1e6:.2f} uA; logic current of the synthesized netlist from "
+          f"report_power over the replayed calibration at the tt Liberty and {LIBERTY_VDD:g} V "
+          f"{logic_part * 1e6:.2f} uA")
 
     vth = read_scalar(folder / "vth_calibrate.txt")
     print(f"probe device threshold in the calibration run {vth * 1e3:.4f} mV")
     (folder / "chosen_code.txt").write_text(f"{applied}\n")
 
-    figures = {"route_db": min(tx_gain, rx_gain), "cal_idd_ua": (analog + logic_part.total) * 1e6}
+    figures = {"route_db": min(tx_gain, rx_gain), "cal_idd_ua": (analog + logic_part) * 1e6}
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return figures
+
+
+# logic activity and power
+
+def transitions(time, signal, threshold):
+    """(time, level) of the first sample and of every crossing of `threshold` after it."""
+    high = signal > threshold
+    edges = np.flatnonzero(high[1:] != high[:-1]) + 1
+    return [(float(time[0]), int(high[0]))] + [(float(time[i]), int(high[i])) for i in edges]
+
+
+def stimulus(logic, vdd):
+    """Input events of cal_fsm from the calibration record, as (ps, input, level) in time order."""
+    events = []
+    for number, name in enumerate(LOGIC_INPUTS):
+        for at, level in transitions(logic["time"], column(logic, name), vdd / 2):
+            events.append((round(at * 1e12), number, level))
+    events.sort()
+    return events
+
+
+def write_stimulus(folder, vdd):
+    """stimulus.txt for benches/top/power_tb.sv, and the calibration window in ps."""
+    folder = Path(folder)
+    logic = read_table(folder / "logic.txt")
+    start, stop = calibration_window(logic, vdd)
+    events = stimulus(logic, vdd)
+    clock_edges = sum(1 for at, number, level in events if number == 0 and level == 1
+                      and start * 1e12 <= at < stop * 1e12)
+    if clock_edges < 10:
+        raise TopError(f"only {clock_edges} clock edges in the calibration window")
+    with open(folder / "stimulus.txt", "w") as handle:
+        for at, number, level in events:
+            handle.write(f"{at} {number} {level}\n")
+    window = f"{round(start * 1e12)} {round(stop * 1e12)}"
+    (folder / "window.txt").write_text(window + "\n")
+    print(f"stimulus of {len(events)} input events, calibration window {window} ps, "
+          f"{clock_edges} clock edges")
+    return window
+
+
+def read_replay(path):
+    """(code, cal_done, cal_err) that the replayed netlist gave after the window."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TopError(f"cannot read {path}: {error}") from error
+    found = re.findall(r"^power_tb: trim (\d) cal_done ([01]) cal_err ([01]) after the window$", text, re.M)
+    if len(found) != 1:
+        raise TopError(f"{path} should hold one line of the replay's outputs")
+    code, done, error = found[0]
+    return int(code), done == "1", error == "1"
+
+
+def read_total_power(path):
+    """Total power in W from the Total line of OpenSTA's report_power.
+
+    The report must follow report_activity_annotation with no pin left to the
+    default activity, since a VCD scope that misses the netlist would otherwise
+    pass unnoticed.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TopError(f"cannot read {path}: {error}") from error
+    unannotated = [line.split() for line in lines if line.split()[:1] == ["unannotated"]]
+    if len(unannotated) != 1 or unannotated[0][1:] != ["0"]:
+        raise TopError(f"{path}: every pin must take its activity from the VCD "
+                       f"(report_activity_annotation gave {unannotated})")
+    totals = [line.split() for line in lines if line.split()[:1] == ["Total"]]
+    if len(totals) != 1:
+        raise TopError(f"{path} should hold one Total line of report_power, not {len(totals)}")
+    try:
+        internal, switching, leakage, total = (float(word) for word in totals[0][1:5])
+    except ValueError as error:
+        raise TopError(f"{path}: Total line {' '.join(totals[0])!r}: {error}") from error
+    parts = (internal, switching, leakage, total)
+    if not all(math.isfinite(part) and part >= 0 for part in parts) or total <= 0:
+        raise TopError(f"{path}: power figures {parts} are not positive")
+    if abs(internal + switching + leakage - total) > 0.01 * total:
+        raise TopError(f"{path}: the parts do not add up to the total")
+    return total
 
 
 # s-parameters
@@ -330,30 +421,30 @@ def sparams(folder, chosen):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="step", required=True)
+    replay = commands.add_parser("stimulus")
+    replay.add_argument("folder")
+    replay.add_argument("--vdd", type=float, required=True)
     first = commands.add_parser("calibration")
     first.add_argument("folder")
     first.add_argument("--vdd", type=float, required=True)
-    first.add_argument("--netlist", default=logic_current.NETLIST_DEFAULT)
-    first.add_argument("--liberty")
+    first.add_argument("--power", required=True, help="report_power output over the calibration")
+    first.add_argument("--replay", required=True, help="log of the replay run without a VCD")
     first.add_argument("--tone", type=float, default=TONE_HZ, help="tone frequency in Hz")
     second = commands.add_parser("sparams")
     second.add_argument("folder")
     second.add_argument("--code", type=int, required=True)
     args = parser.parse_args(argv)
 
+    if args.step == "stimulus":
+        return write_stimulus(args.folder, args.vdd)
     if args.step == "calibration":
-        liberty = args.liberty
-        if liberty is None:
-            if "PDK_ROOT" not in os.environ:
-                raise TopError("PDK_ROOT is not set and no --liberty given")
-            liberty = os.path.join(os.environ["PDK_ROOT"], logic_current.LIBERTY_DEFAULT)
-        return calibration(args.folder, args.vdd, args.netlist, liberty, args.tone)
+        return calibration(args.folder, args.vdd, args.power, args.replay, args.tone)
     return sparams(args.folder, args.code)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (TopError, logic_current.LogicCurrentError, ValueError, OSError) as error:
+    except (TopError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

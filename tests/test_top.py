@@ -60,10 +60,14 @@ def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, uppe
     zero = np.zeros(len(time))
     tx_en = np.where((time >= 5450e-9) & (time < 5600e-9), VDD, 0.0)
     columns = [time] + [VDD * ((code >> bit) & 1) for bit in range(3)]
+    clock = np.where((time >= 100e-9) & ((time - 100e-9) % 100e-9 < 50e-9), VDD, 0.0)
+    reset = np.where((time >= 10e-9) & (time < 30e-9) | (time >= 60e-9), VDD, 0.0)
+    start = np.where((time >= 70e-9) & (time < 370e-9), VDD, 0.0)
     columns += [bias, cmp_clk, tone_chk, az_live, cmp_out, flag if done else zero,
-                zero if done else flag, tx_en, -current * time]
+                zero if done else flag, tx_en, clock, reset, start, -current * time]
     names = ["time", "v(trim0)", "v(trim1)", "v(trim2)", "v(bias_en)", "v(cmp_clk)", "v(tone_chk)",
-             "v(az_live)", "v(cmp_out)", "v(cal_done)", "v(cal_err)", "v(tx_en)", "charge"]
+             "v(az_live)", "v(cmp_out)", "v(cal_done)", "v(cal_err)", "v(tx_en)", "v(clk)", "v(rst_n)",
+             "v(cal_start)", "charge"]
     write_table(path, names, columns)
 
 
@@ -156,17 +160,44 @@ def test_route_gains_both_orders(tmp_path, tx_out, rx_out):
 
 # calibration run
 
+# report_power after report_activity_annotation, as OpenSTA prints them, 20 uW in all
+POWER_REPORT = """Annotated 1388 pin activities.
+vcd          1388
+unannotated     0
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           1.500000e-05 1.000000e-06 5.000000e-10 1.600050e-05  80.0%
+Combinational        2.000000e-06 1.999000e-06 5.000000e-10 3.999500e-06  20.0%
+Clock                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                1.700000e-05 2.999000e-06 1.000000e-09 2.000000e-05 100.0%
+                            85.0%        15.0%         0.0%
+"""
+
+
+def replay_line(code, done):
+    return f"power_tb: trim {code} cal_done {int(done)} cal_err {int(not done)} after the window\n"
+
+
 def calibration_folder(folder, fails, applied, done=True, tx_out=0.26, rx_out=0.24, **record):
     logic_record(folder / "logic.txt", fails, applied, done, **record)
     rf_record(folder / "rf.txt", tx_out, rx_out)
     scalar(folder / "vth_calibrate.txt", 0.45)
+    (folder / "power.log").write_text(POWER_REPORT)
+    (folder / "replay.log").write_text(replay_line(applied, done))
+
+
+def calibrate(folder):
+    return top.calibration(folder, VDD, folder / "power.log", folder / "replay.log")
 
 
 def test_calibration_known_answer(tmp_path, capsys):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
-    figures = top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
-    logic_ua = (10e-9 + 0.5972e-6 + 13.79e-9) / 1.8 * 1e6
-    assert figures["cal_idd_ua"] == pytest.approx(30 + logic_ua, rel=1e-3)
+    figures = calibrate(tmp_path)
+    assert figures["cal_idd_ua"] == pytest.approx(30 + 20 / 1.8, rel=1e-4)
     assert figures["route_db"] == pytest.approx(gain_db(0.24), abs=0.02)
     assert (tmp_path / "chosen_code.txt").read_text().strip() == "3"
     out = capsys.readouterr().out
@@ -180,7 +211,7 @@ def test_calibration_known_answer(tmp_path, capsys):
 @pytest.mark.parametrize("upper_worse, applied", [(True, 3), (False, 4)])
 def test_calibration_even_run(tmp_path, capsys, upper_worse, applied):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], applied, upper_worse=upper_worse)
-    top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    calibrate(tmp_path)
     assert (tmp_path / "chosen_code.txt").read_text().strip() == str(applied)
     assert "middle codes 3 and 4" in capsys.readouterr().out
 
@@ -188,28 +219,28 @@ def test_calibration_even_run(tmp_path, capsys, upper_worse, applied):
 def test_calibration_even_run_without_pair_fails(tmp_path):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 0, 1, 1], 3)
     with pytest.raises(TopError):
-        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+        calibrate(tmp_path)
 
 
 def test_calibration_error_keeps_reset_code(tmp_path):
     calibration_folder(tmp_path, [0] * 8, 4, done=False)
-    top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    calibrate(tmp_path)
     assert (tmp_path / "chosen_code.txt").read_text().strip() == "4"
 
 
 def test_calibration_no_tone(tmp_path, capsys):
     calibration_folder(tmp_path, [0] * 8, 4, done=False, tone=False)
-    top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+    calibrate(tmp_path)
     assert "tone check fails" in capsys.readouterr().out
     calibration_folder(tmp_path, [0] * 8, 4, done=True, tone=False)
     with pytest.raises(TopError):
-        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+        calibrate(tmp_path)
 
 
 def test_calibration_wrong_code_fails(tmp_path):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 4)
     with pytest.raises(TopError):
-        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+        calibrate(tmp_path)
 
 
 def test_decision_read_after_firing(tmp_path):
@@ -231,11 +262,100 @@ def test_average_current(tmp_path):
         top.average_current(logic, 300e-9, 4100e-9)
 
 
+def test_calibration_replay_must_agree(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    (tmp_path / "replay.log").write_text(replay_line(2, True))
+    with pytest.raises(TopError):
+        calibrate(tmp_path)
+    (tmp_path / "replay.log").write_text(replay_line(3, False))
+    with pytest.raises(TopError):
+        calibrate(tmp_path)
+    (tmp_path / "replay.log").write_text("")
+    with pytest.raises(TopError):
+        calibrate(tmp_path)
+
+
+# logic activity and power
+
+def test_stimulus_known_answer(tmp_path, capsys):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    window = top.write_stimulus(tmp_path, VDD)
+    # bias_en from 300 ns to 4100 ns on the 1 ns grid
+    assert window == "300000 4100000"
+    assert (tmp_path / "window.txt").read_text().split() == ["300000", "4100000"]
+    events = [tuple(int(word) for word in line.split())
+              for line in (tmp_path / "stimulus.txt").read_text().splitlines()]
+    assert events == sorted(events)
+    assert events[:5] == [(0, number, 0) for number in range(5)]
+    assert (10000, 1, 1) in events and (30000, 1, 0) in events and (60000, 1, 1) in events
+    assert (70000, 2, 1) in events and (370000, 2, 0) in events
+    assert (5450000, 3, 1) in events and (5600000, 3, 0) in events
+    rises = [at for at, number, level in events if number == 0 and level == 1]
+    assert rises[:3] == [100000, 200000, 300000] and len(rises) == 57
+    falls = [at for at, number, level in events if number == 0 and level == 0 and at > 0]
+    assert falls[0] == 150000
+    # cmp_out follows the record: the flush fails, the tone check passes, codes 0 and 1 fail
+    cmp_out = [(at, level) for at, number, level in events if number == 4 and at > 0]
+    assert cmp_out[:4] == [(903000, 1), (1303000, 0), (1703000, 1), (2303000, 0)]
+    assert "38 clock edges" in capsys.readouterr().out
+
+
+def test_stimulus_needs_a_clock(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    text = (tmp_path / "logic.txt").read_text().splitlines()
+    index = text[0].split().index("v(clk)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[index] = "0"
+    (tmp_path / "logic.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(TopError):
+        top.write_stimulus(tmp_path, VDD)
+
+
+def test_stimulus_needs_every_input(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    text = (tmp_path / "logic.txt").read_text().replace("v(cal_start)", "v(other)")
+    (tmp_path / "logic.txt").write_text(text)
+    with pytest.raises(TopError):
+        top.write_stimulus(tmp_path, VDD)
+
+
+def test_total_power_known_answer(tmp_path):
+    path = tmp_path / "power.log"
+    path.write_text(POWER_REPORT)
+    assert top.read_total_power(path) == pytest.approx(20e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    ("Total                1.7", "Totals               1.7"),
+    ("2.000000e-05 100.0%", "nan 100.0%"),
+    ("2.000000e-05 100.0%", "4.000000e-05 100.0%"),
+    ("1.700000e-05 2.999000e-06", "-1.700000e-05 2.999000e-06"),
+    ("1.700000e-05 2.999000e-06", "1.7e-05x 2.999000e-06"),
+    ("unannotated     0", "unannotated    12"),
+    ("unannotated     0\n", ""),
+])
+def test_total_power_garbled(tmp_path, change):
+    path = tmp_path / "power.log"
+    path.write_text(POWER_REPORT.replace(*change))
+    with pytest.raises(TopError):
+        top.read_total_power(path)
+
+
+def test_total_power_missing_or_twice(tmp_path):
+    with pytest.raises(TopError):
+        top.read_total_power(tmp_path / "power.log")
+    path = tmp_path / "power.log"
+    path.write_text(POWER_REPORT + POWER_REPORT)
+    with pytest.raises(TopError):
+        top.read_total_power(path)
+
+
 # missing and garbled inputs
 
 def test_missing_files(tmp_path):
     with pytest.raises(TopError):
-        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+        calibrate(tmp_path)
     with pytest.raises((TopError, OSError, ValueError)):
         top.sparams(tmp_path, 3)
 
@@ -263,7 +383,7 @@ def test_no_firing_fails(tmp_path):
         row[index] = "0"
     (tmp_path / "logic.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(TopError):
-        top.calibration(tmp_path, VDD, CASES / "logic_tiny.v", CASES / "logic_tiny.lib")
+        calibrate(tmp_path)
 
 
 # s-parameter run

@@ -7,6 +7,10 @@ run=${SIGNOFF_DIR:?run folder not set}
 header=${SIGNOFF_HEADER:?}
 cells=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
+: "${PDK_ROOT:?PDK_ROOT not set}"
+for tool in ngspice iverilog vvp yosys sta; do
+    command -v $tool > /dev/null || { echo "error: $tool is missing" >&2; exit 1; }
+done
 
 # The calibration tone is specified at 2.45 GHz within 5 MHz. TOP_TONE_HZ moves it
 # for the run at the tolerance limit, made outside CI.
@@ -119,7 +123,7 @@ cerr cal_err 0 5f
 .control
 set num_threads=1
 save v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out)
-save v(cal_done) v(cal_err) v(tx_en) v(ant) v(rx) v(txs) v(ants) i(vdd) $probe
+save v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) v(ant) v(rx) v(txs) v(ants) i(vdd) $probe
 tran 1n 5750n 0 24p
 let vth_probe = $probe
 let last_point = length(vth_probe) - 1
@@ -138,8 +142,8 @@ let charge = integ(i(vdd))
 
 set wr_singlescale
 set wr_vecnames
-linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
-wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) charge
+linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) charge
+wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) charge
 setplot new
 let time = tran1.t_rf
 let ant = tran1.ant_rf
@@ -154,10 +158,31 @@ EOF
 
 cd "$run"
 rm -f logic.txt rf.txt vth_calibrate.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
+rm -f stimulus.txt window.txt power.vvp calibration.vcd power.log power_tb.log replay.log
 ngspice -b calibrate.sp > calibrate.log 2>&1 || { echo "ngspice failed on calibrate.sp" >&2; exit 1; }
 check_log calibrate.log
 cd "$root"
-"$python" -m arbmeas.top calibration "$run" --vdd "$vdd" --tone "$tone"
+
+# logic power
+# The synthesized netlist replays the inputs that the transient gave cal_fsm, and
+# report_power reads the activity of the calibration window at the tt Liberty.
+# OpenSTA takes the VCD's own span as the period, so the dump covers the window alone.
+cells_verilog=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+"$python" -m arbmeas.top stimulus "$run" --vdd "$vdd"
+read -r window_start window_stop < "$run/window.txt"
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$run/power.vvp" "$cells_verilog/primitives.v" \
+    "$cells_verilog/sky130_fd_sc_hd.v" build/logic/cal_fsm_synth.v benches/top/power_tb.sv
+vvp -n "$run/power.vvp" +stimulus="$run/stimulus.txt" +vcd="$run/calibration.vcd" \
+    +start="$window_start" +stop="$window_stop" > "$run/power_tb.log"
+vvp -n "$run/power.vvp" +stimulus="$run/stimulus.txt" \
+    +start="$window_start" +stop="$window_stop" > "$run/replay.log"
+POWER_LIBERTY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+POWER_NETLIST=build/logic/cal_fsm_synth.v POWER_SDC=flow/constraint.sdc POWER_VCD="$run/calibration.vcd" \
+    sta -no_init -no_splash -exit benches/top/power.tcl > "$run/power.log" 2>&1 \
+    || { cat "$run/power.log" >&2; echo "sta failed on benches/top/power.tcl" >&2; exit 1; }
+cat "$run/power.log"
+"$python" -m arbmeas.top calibration "$run" --vdd "$vdd" --power "$run/power.log" \
+    --replay "$run/replay.log" --tone "$tone"
 code=$(cat "$run/chosen_code.txt")
 
 # run two, S-parameters in receive mode at every code
