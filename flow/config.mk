@@ -26,6 +26,10 @@ export PROJECT_FLOW_DIR = $(PROJECT_ROOT)/flow
 export PRE_DETAIL_PLACE_TCL = $(PROJECT_ROOT)/flow/pad_conb.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/pad_conb.tcl
 
+# The tree feeds only 37 flip-flops at 10 MHz, and the default clkbuf_16 cells
+# drew more than the flip-flops' own clock energy.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
