@@ -26,7 +26,7 @@ VIEWS = {
     "no_tone": "schematic",
     "model": "model",
     "logic.failures": "model",
-    "logic.reset_unknowns": "RTL",
+    "logic.reset_unknowns": "RTL and gate netlist",
     "flow": "routed logic",
 }
 
@@ -193,7 +193,7 @@ CALIBRATION_LINES = {
     "run": re.compile(r"^passing run from code (\d) to (\d)(?:, centre \d|, middle codes (\d) and (\d); code \d leaks (less|more))"),
     "applied": re.compile(r"^logic applied code (\d) with (cal_done|cal_err)$"),
     "time": re.compile(r"^calibration lasts ([\d.]+) us; analog supply current from the transient ([\d.]+) uA; "
-                       r"logic current from the synthesized netlist ([\d.]+) uA"),
+                       r"logic current of the synthesized netlist from report_power .*? ([\d.]+) uA"),
     "isolation": re.compile(r"^iso_db = ([-\d.]+)$"),
 }
 

@@ -127,7 +127,7 @@ TOP_LOG = """tone check passes
 code 0 fails
 passing run from code 1 to 2, middle codes 1 and 2; code 2 leaks less, so 2 is kept
 logic applied code 2 with cal_done
-calibration lasts 5.00 us; analog supply current from the transient 37.24 uA; logic current from the synthesized netlist 14.94 uA (leakage)
+calibration lasts 5.00 us; analog supply current from the transient 37.24 uA; logic current of the synthesized netlist from report_power over the replayed calibration at the tt Liberty and 1.8 V 14.94 uA
 iso_db = 25.5302
 """
 
@@ -247,7 +247,7 @@ def test_unequal_samples_in_both_orders():
 
 
 @pytest.mark.parametrize("figure, view", [("top.iso_db", "extracted core"), ("threshold.error_db", "schematic"),
-                                          ("model_records.p1db_dbm", "model"), ("logic.reset_unknowns", "RTL"),
+                                          ("model_records.p1db_dbm", "model"), ("logic.reset_unknowns", "RTL and gate netlist"),
                                           ("flow.setup_slack_ns", "routed logic")])
 def test_views(figure, view):
     assert datasheet.view_of(figure) == view
