@@ -107,9 +107,11 @@ Moderate findings
        state.
      - clk runs during a calibration, rst_n is required at power-up, and the FSM leaves unused
        states.
-     - tests/logic; the Icarus reset test is not built yet (logic_reset_unknowns, pending)
+     - tests/logic; the logic bench's reset test on the RTL and the gate netlist
+       (logic_reset_unknowns)
    * - cal_idd_ua left out the logic, which draws nothing in d_cosim.
-     - The logic's current is added from its synthesized netlist and labelled so.
+     - The logic's current is added from OpenSTA's report_power on its synthesized netlist, with
+       the activity of the same calibration replayed in Icarus, and labelled so.
      - top (cal_idd_ua, with its two parts printed)
    * - A 15 ps trapezoidal step shifts a null by up to 0.8 dB.
      - Isolation is read from S-parameters.
