@@ -57,7 +57,7 @@ S1 to S5 are lumped C-L-C quarter-wave sections of cap_mim_m3_1 and a coil of Q 
 | trim[2:0] | out | code applied to the four trim banks |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V), ground and substrate |
 
-A calibration takes at most 5.0 us at 10 MHz: eight cycles of bias start-up, six for the tone check, three a code (two to settle, one decision) with two to read the last one, and ten more for the decision and the pair comparison of an even run. An odd run ends after 4.1 us.
+A calibration takes at most 5.0 us at 10 MHz from bias_en to cal_done: eight cycles of bias start-up, six for the tone check, three a code (two to settle, one decision) with two to read the last one, and ten more for the decision and the pair comparison of an even run. An odd run ends after 4.1 us. The start synchroniser adds 0.2 to 0.3 us ahead of bias_en, so the longest calibration ends 5.3 us after cal_start.
 
 ## Results
 
