@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic model layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -28,6 +28,13 @@ build/logic/cal_fsm_synth.v: rtl/cal_fsm.sv synth/cal_fsm.ys
 	mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log -c synth/cal_fsm.ys > /dev/null
 
+# sw_unit for ngspice's OSDI loader
+model: build/model/sw_unit.osdi
+
+build/model/sw_unit.osdi: ip/sw_unit.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # the drawn core, with KLayout's Python ($PYTHON_EXE)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 layout:
@@ -49,7 +56,7 @@ logic-test:
 	bash tests/logic/run.sh
 
 # every configuration in signoff/, the locked limits aside
-signoff: logic layout
+signoff: logic model layout
 	status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || status=1; \
