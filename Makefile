@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic model cancellation records layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -114,6 +114,13 @@ breakdown: layout
 	$(PYTHON) -m arbmeas.loss_breakdown build/breakdown/spec/sparam_rx/$(BREAKDOWN_CORNER) \
 		--code $(BREAKDOWN_CODE) --case $(BREAKDOWN_CORNER) --date $$(date -u +%F) \
 		--command "make breakdown" --output doc/loss-breakdown.md
+
+# the two-path cancellation expression against the whole ring at every code and corner
+MODEL_JOBS ?= 3
+cancellation: model layout
+	signoff sim $(CONFIG) cancellation --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --out build/cancellation
+	$(PYTHON) -m arbmeas.cancellation report build/cancellation/spec/cancellation --output doc/cancellation.md \
+		--command "make cancellation" --date $$(date -u +%F) --commit $$(git describe --always --dirty)
 
 clean:
 	rm -rf build
