@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model cancellation records layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth test pytest logic-test signoff top datasheet plots spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -115,12 +115,22 @@ breakdown: layout
 		--code $(BREAKDOWN_CODE) --case $(BREAKDOWN_CORNER) --date $$(date -u +%F) \
 		--command "make breakdown" --output doc/loss-breakdown.md
 
-# the two-path cancellation expression against the whole ring at every code and corner
+# records outside CI, in a configuration of their own (results in doc/cancellation.md and doc/model_records.md)
+RECORDS := benches/model/records.toml
 MODEL_JOBS ?= 3
+
+# the two-path cancellation expression against the whole ring at every code and corner
 cancellation: model layout
-	signoff sim $(CONFIG) cancellation --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --out build/cancellation
+	signoff sim $(RECORDS) cancellation --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --out build/cancellation
 	$(PYTHON) -m arbmeas.cancellation report build/cancellation/spec/cancellation --output doc/cancellation.md \
 		--command "make cancellation" --date $$(date -u +%F) --commit $$(git describe --always --dirty)
+
+# compression past P1dB, isolation from 2.3 to 2.6 GHz and calibration against tone level and
+# frequency, about 8 CPU-minutes a corner
+model-records: model layout
+	signoff sim $(RECORDS) model_records --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --samples 0 --out build/model-records
+	$(PYTHON) -m arbmeas.model_records report build/model-records/spec/model_records --output doc/model_records.md \
+		--command "make model-records" --date $$(date -u +%F) --commit $$(git describe --always --dirty)
 
 clean:
 	rm -rf build
