@@ -14,7 +14,7 @@ import numpy as np
 from arbmeas import waveform
 from arbmeas.model import ModelError
 from arbmeas.sparams import WrdataError, band_db, read_wrdata
-from arbmeas.threshold import THRESHOLD_PLAN, ThresholdError, firings, tone_dbm, trip
+from arbmeas.threshold import THRESHOLD_PLAN, ThresholdError, firings, no_tone_figures, tone_dbm, trip
 from arbmeas.top import TopError, column, read_table
 
 FREQUENCY = 2.45e9
@@ -26,6 +26,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 NOMINAL_TRIP_DB = 24.08
 LIMIT_DB = 20.0
 STRETCH_P1DB_DBM = 24.0
+DATASHEET_LOWEST_DBM = -3.0
 SWEEP = (2.3e9, 2.6e9)
 BAND_POINTS = (2.30e9, 2.35e9, 2.40e9, 2.45e9, 2.50e9, 2.55e9, 2.60e9)
 THRESHOLD_RUNS = ("m8_m6", "m5_m4", "m3_0")
@@ -184,6 +185,56 @@ def threshold_run(folder):
     return round(float(tone_dbm(check["tone"])), 1), not check["fail"], trips
 
 
+def check_run(folder):
+    """Level and result of one tone check alone, a copy of the no-tone bench with a tone at tx."""
+    folder = Path(folder)
+    try:
+        level = float((folder / "level").read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{folder}: no level: {error}") from error
+    _, failed, _ = no_tone_figures(read_table(folder / "check.txt"))
+    return level, not failed
+
+
+def gather_checks(folder):
+    """Every tone check of a run and the trip error at each searched level."""
+    checks, trips = {}, {}
+    for name in THRESHOLD_RUNS:
+        level, passed, errors = threshold_run(Path(folder) / f"threshold_{name}")
+        checks[level] = passed
+        trips.update(errors)
+    for path in sorted(Path(folder).glob("check_*")):
+        level, passed = check_run(path)
+        checks[level] = passed
+    return checks, trips
+
+
+def amplitude(level):
+    """Open-circuit amplitude behind 50 ohm for an available power in dBm."""
+    return 2 * math.sqrt(0.1 * 10 ** (level / 10))
+
+
+def next_check(checks, needed, resolution=0.25):
+    """A tone level to check next so that more of the needed levels are decided, or None.
+
+    Checks are monotonic in level, so the undecided levels lie between the highest fail and
+    the lowest pass. A gap of the resolution or less is left as it is.
+    """
+    undecided = [level for level in needed if tone_check(checks, level) is None]
+    if not undecided:
+        return None
+    failed = [level for level, good in checks.items() if not good]
+    passed = [level for level, good in checks.items() if good]
+    if failed and passed:
+        low, high = max(failed), min(passed)
+        if high - low <= resolution:
+            return None
+        return round((low + high) / 2, 2)
+    if passed:
+        return float(math.floor(min(undecided)))
+    return float(math.ceil(max(undecided)))
+
+
 def tone_check(checks, level):
     """The tone check at this level at tx, from checks made at other levels.
 
@@ -222,6 +273,12 @@ def calibrate(driver, ratios, trip_db, tone_passes):
     return int(match.group(1)), match.group(2) == "1", match.group(3) == "1"
 
 
+def check_levels(model, levels):
+    """The level that each case puts on tx at the reset code, against a matched load."""
+    return {(level, frequency): level + tx_swing_db(model[RESET_CODE], frequency)
+            for level in levels for frequency in TONE_FREQUENCIES}
+
+
 def best_code(worst_by_code):
     """The code of highest band-worst isolation, the lower code on a tie."""
     return max(sorted(worst_by_code), key=lambda code: worst_by_code[code])
@@ -249,11 +306,7 @@ def corner(folder, driver):
     core_worst = {row["code"]: row["core_worst"] for row in record["band"]}
     record["best_code"] = best_code(core_worst)
 
-    checks, trips = {}, {}
-    for name in THRESHOLD_RUNS:
-        level, passed, errors = threshold_run(folder / f"threshold_{name}")
-        checks[level] = passed
-        trips.update(errors)
+    checks, trips = gather_checks(folder)
     record["tone_checks"] = sorted(checks.items())
     record["trips"] = sorted(trips.items())
 
@@ -262,7 +315,7 @@ def corner(folder, driver):
         trip_db = NOMINAL_TRIP_DB + trip_error(trips, level)
         for frequency in TONE_FREQUENCIES:
             ratios = {code: tap_ratio_db(model[code], frequency) for code in CODES}
-            at_tx = level + tx_swing_db(model[RESET_CODE], frequency)
+            at_tx = check_levels(model, [level])[level, frequency]
             case = {
                 "level_dbm": level, "frequency": frequency, "trip_db": trip_db, "check_level_dbm": at_tx,
                 "passing": [code for code in CODES if ratios[code] >= trip_db],
@@ -301,14 +354,28 @@ def nominal_case(record):
     raise ModelError("no case at 0 dBm and 2.45 GHz")
 
 
-def working_range(records, limit=LIMIT_DB):
-    """Tone frequencies at which every level and corner applies a code with band-worst isolation at the limit."""
+def working_range(records, lowest=None):
+    """Tone frequencies at which every corner applies a code with band-worst isolation at the limit,
+    at every level from the lowest given."""
     good = []
     for frequency in TONE_FREQUENCIES:
-        cases = [c for record in records.values() for c in record["calibration"] if c["frequency"] == frequency]
+        cases = [c for record in records.values() for c in record["calibration"]
+                 if c["frequency"] == frequency and (lowest is None or c["level_dbm"] >= lowest)]
         if cases and not any(poor(c) for c in cases):
             good.append(frequency)
     return good
+
+
+def lowest_level(records, frequency=FREQUENCY):
+    """The lowest tone level from which every corner calibrates well at this frequency, or None."""
+    cases = [c for record in records.values() for c in record["calibration"]
+             if math.isclose(c["frequency"], frequency)]
+    found = None
+    for level in sorted({c["level_dbm"] for c in cases}, reverse=True):
+        if any(poor(c) for c in cases if c["level_dbm"] == level):
+            break
+        found = level
+    return found
 
 
 def span(frequencies):
@@ -374,14 +441,16 @@ def summary_section(records):
     else:
         lines += ["No corner has a P1dB below the 24 dBm stretch row, in either view.", ""]
 
-    good = working_range(records)
-    around = span(good)
+    around = span(working_range(records, lowest=DATASHEET_LOWEST_DBM))
     if around is None:
-        lines += ["Even a tone at 2.45 GHz gives a poor calibration at some corner and level.", ""]
+        lines += [f"Even a tone at 2.45 GHz of {DATASHEET_LOWEST_DBM:g} to 0 dBm gives a poor calibration at some corner.", ""]
     else:
-        lines += [f"The calibration applies a code with at least {LIMIT_DB:g} dB of band-worst isolation on the "
-                  f"transistors at every corner and tone level for tone frequencies from {around[0] / 1e9:.3f} "
-                  f"to {around[1] / 1e9:.3f} GHz.", ""]
+        lines += [f"With a tone of {DATASHEET_LOWEST_DBM:g} to 0 dBm, the calibration applies a code with at least "
+                  f"{LIMIT_DB:g} dB of band-worst isolation on the transistors at every corner for tone frequencies "
+                  f"from {around[0] / 1e9:.3f} to {around[1] / 1e9:.3f} GHz.", ""]
+    lowest = lowest_level(records)
+    if lowest is not None:
+        lines += [f"At 2.45 GHz it does so at every corner for tones from {lowest:g} dBm up.", ""]
     return lines
 
 
@@ -457,9 +526,12 @@ def calibration_section(records):
              "corners at 2.45 GHz.", "",
              "The trip is the nominal 24.08 dB plus the error that copies of benches/threshold.sp find at",
              "each tone level with mismatch off (searches at -8 and -6, -5 and -4, and -3 and 0 dBm). The",
-             "tone check is that bench's check at the first tone of each copy (-8, -5 and -3 dBm), taken at",
-             "the level that reaches tx at the reset code 4, which the calibration holds while it checks.",
-             "Both come from the 2.45 GHz bench, since the trip is a capacitor ratio.", "",
+             "tone check comes from that bench's check at the first tone of each copy (-8, -5 and -3 dBm)",
+             "and from copies of benches/no_tone.sp with a tone at tx, at levels chosen by bisection until",
+             "every case is decided or the gap between a fail and a pass is 0.25 dB or less. All of them",
+             "load tx with 50 ohm, so each case is judged at the level that its tone puts on tx at the",
+             "reset code 4, which the calibration holds while it checks. Both the trip and the check are",
+             "taken at 2.45 GHz, since the trip is a capacitor ratio.", "",
              "Each cell gives the applied code and the band-worst isolation (2.4 to 2.5 GHz) that results,",
              "from the model and, in parentheses, from the transistors' S-parameters at that code.", "",
              f"At 2.45 GHz and 0 dBm the records' calibration is set against the top bench, which runs the",
@@ -566,6 +638,8 @@ def main(argv=None):
     one = sub.add_parser("corner")
     one.add_argument("folder")
     one.add_argument("--driver", required=True)
+    pending = sub.add_parser("next-check")
+    pending.add_argument("folder")
     write = sub.add_parser("report")
     write.add_argument("runs")
     write.add_argument("--output", required=True)
@@ -588,10 +662,17 @@ def main(argv=None):
                 print(f"p1db_model_dbm = {record['p1db_model']:.3f}")
             if record["p1db_core"] is not None:
                 print(f"p1db_core_dbm = {record['p1db_core']:.3f}")
+        elif args.step == "next-check":
+            model = networks(args.folder, "rec_model")
+            checks, trips = gather_checks(args.folder)
+            level = next_check(checks, check_levels(model, sorted(trips)).values())
+            if level is not None:
+                print(f"{level:g} {amplitude(level):.5f}")
         else:
             records = report(args.runs, args.output, args.command, args.date, args.commit)
-            good = working_range(records)
-            print(f"tones with a good calibration everywhere: {', '.join(f'{f / 1e9:.3f}' for f in good) or 'none'} GHz")
+            good = working_range(records, lowest=DATASHEET_LOWEST_DBM)
+            print(f"tones of {DATASHEET_LOWEST_DBM:g} to 0 dBm that calibrate well everywhere: "
+                  f"{', '.join(f'{f / 1e9:.3f}' for f in good) or 'none'} GHz")
     except (ModelError, ThresholdError, TopError, WrdataError, waveform.WaveformError, ValueError, OSError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1

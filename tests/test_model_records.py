@@ -299,3 +299,47 @@ def test_nominal_case_needed():
         model_records.nominal_case(record)
     record["calibration"].append(case(2.45e9, 26.0))
     assert model_records.nominal_case(record)["core_worst"] == 26.0
+
+
+def test_amplitude_known_levels():
+    # 0 dBm is 0.316 V on 50 ohm, so twice that open-circuit
+    assert model_records.amplitude(0.0) == pytest.approx(0.63246, abs=1e-5)
+    assert model_records.amplitude(-6.0) == pytest.approx(0.31698, abs=1e-5)
+
+
+def test_next_check_bisects_the_gap():
+    checks = {-8.0: False, -5.0: True, -3.0: True}
+    assert model_records.next_check(checks, [-6.2, -4.0]) == -6.5
+    checks[-6.5] = False
+    assert model_records.next_check(checks, [-6.2, -4.0]) == -5.75
+    assert model_records.next_check({-6.3: False, -6.1: True}, [-6.2]) is None
+
+
+def test_next_check_beyond_the_checked_levels():
+    assert model_records.next_check({-8.0: True, -5.0: True}, [-9.3, -4.0]) == -10.0
+    assert model_records.next_check({-8.0: False, -5.0: False}, [-4.2, -9.0]) == -4.0
+    assert model_records.next_check({-8.0: True}, [-7.0, 0.0]) is None
+
+
+def test_check_run_needs_level_and_table(tmp_path):
+    with pytest.raises(ModelError):
+        model_records.check_run(tmp_path)
+    (tmp_path / "level").write_text("-6.5\n")
+    with pytest.raises(ValueError):
+        model_records.check_run(tmp_path)
+    (tmp_path / "level").write_text("minus six\n")
+    with pytest.raises(ModelError):
+        model_records.check_run(tmp_path)
+
+
+def test_lowest_level_and_range_from_a_level():
+    calibration = [case(2.45e9, 25.0, level=0.0), case(2.45e9, 25.0, level=-3.0),
+                   case(2.45e9, 25.0, level=-6.0, err=True), case(2.45e9, 25.0, level=-8.0),
+                   case(2.50e9, 25.0, level=0.0), case(2.50e9, 19.0, level=-6.0)]
+    records = {"tt": {"calibration": calibration}}
+    # a poor case at -6 dBm ends the range even though -8 dBm is good
+    assert model_records.lowest_level(records) == -3.0
+    assert model_records.working_range(records, lowest=-3.0) == [2.45e9, 2.50e9]
+    assert model_records.working_range(records) == []
+    records["tt"]["calibration"][0] = case(2.45e9, 19.0, level=0.0)
+    assert model_records.lowest_level(records) is None

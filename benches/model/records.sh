@@ -3,7 +3,7 @@
 set -euo pipefail
 source benches/model/common.sh
 
-rm -rf "$run"/core_*.txt "$run"/rec_*_code*.txt "$run"/compression_*.txt "$run"/threshold_* "$run/model_params.spice" "$run/records.json"
+rm -rf "$run"/core_*.txt "$run"/rec_*_code*.txt "$run"/compression_*.txt "$run"/threshold_* "$run"/check_* "$run/model_params.spice" "$run/records.json"
 core_deck
 simulate core
 "$python" -m arbmeas.model characterize "$run" --vdd "$vdd"
@@ -103,6 +103,39 @@ threshold_run() {
 threshold_run m8_m6 0.2518 0.3170
 threshold_run m5_m4 0.3557 0.3991
 threshold_run m3_0 0.4475 0.6325
+
+# tone check alone at more levels
+# The threshold copies check at three levels only. Where the tone that a case puts on tx lies
+# between a failed and a passed check, or beyond them, a copy of benches/no_tone.sp with that
+# tone at tx checks a level in between, at most five times.
+tone_check_run() {
+    local level=$1 amplitude=$2 folder=$run/check_$1
+    mkdir -p "$folder"
+    echo "$level" > "$folder/level"
+    {
+        echo "* tone check alone at $level dBm"
+        echo ".include $header"
+        echo ".include $cells"
+        echo ".include $root/ip/cal_sense.spice"
+        grep -v -E '^\* no_tone:|^\.include ' benches/no_tone.sp \
+            | sed -e "s/^rswitch tx 0 25$/vtamp tamp 0 pwl(0 0 850n 0 851n $amplitude)\nbtone tone 0 v = v(tamp)*sin(2*pi*2.45e9*time)\nrtone tone tx 50\nrswitch tx 0 50/" \
+                  -e "s/^tran 1n 1140n 0 1n$/option reltol=1e-3\ntran 1n 1140n 0 40p/" \
+                  -e "s/no_tone\.txt/check.txt/"
+    } > "$folder/check.sp"
+    if [ "$(grep -c -E "^vtamp tamp 0 pwl\(0 0 850n 0 851n $amplitude\)$|^tran 1n 1140n 0 40p$|^wrdata check.txt " "$folder/check.sp")" != 3 ]; then
+        echo "could not put the tone into the no-tone deck" >&2
+        exit 1
+    fi
+    cd "$folder"
+    ngspice -b check.sp > check.log 2>&1 || { echo "ngspice failed on $folder/check.sp" >&2; exit 1; }
+    check_log check.log
+    cd "$root"
+}
+for attempt in 1 2 3 4 5; do
+    next=$("$python" -m arbmeas.model_records next-check "$run")
+    [ -n "$next" ] || break
+    tone_check_run $next
+done
 
 # calibration with cal_fsm in Icarus
 mkdir -p build/model
