@@ -126,7 +126,7 @@ cancellation: model layout
 		--command "make cancellation" --date $$(date -u +%F) --commit $$(git describe --always --dirty)
 
 # compression past P1dB, isolation from 2.3 to 2.6 GHz and calibration against tone level and
-# frequency, about 8 CPU-minutes a corner
+# frequency, about 9 CPU-minutes a corner
 model-records: model layout
 	signoff sim $(RECORDS) model_records --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --samples 0 --out build/model-records
 	$(PYTHON) -m arbmeas.model_records report build/model-records/spec/model_records --output doc/model_records.md \

@@ -451,6 +451,12 @@ def summary_section(records):
     lowest = lowest_level(records)
     if lowest is not None:
         lines += [f"At 2.45 GHz it does so at every corner for tones from {lowest:g} dBm up.", ""]
+
+    differences = [(abs(row["difference"]), row["difference"], name, row["code"])
+                   for name, record in records.items() for row in record["band"]]
+    _, difference, name, code = max(differences)
+    lines += [f"From 2.3 to 2.6 GHz the model's receive-mode isolation lies within {abs(difference):.2f} dB of the "
+              f"transistors' at every code and corner (the largest at {name}, code {code}).", ""]
     return lines
 
 
