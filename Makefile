@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown clean
 
 all: logic
 
@@ -27,6 +27,13 @@ build/logic/cal_fsm.vvp: rtl/cal_fsm.sv
 build/logic/cal_fsm_synth.v: rtl/cal_fsm.sv synth/cal_fsm.ys
 	mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log -c synth/cal_fsm.ys > /dev/null
+
+# sw_unit for ngspice's OSDI loader
+model: build/model/sw_unit.osdi
+
+build/model/sw_unit.osdi: ip/sw_unit.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # the drawn core, with KLayout's Python ($PYTHON_EXE)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
@@ -53,7 +60,7 @@ logic-test:
 	bash tests/logic/run.sh
 
 # every configuration in signoff/, the locked limits aside
-signoff: logic layout
+signoff: logic model layout
 	status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || status=1; \
@@ -147,6 +154,23 @@ breakdown: layout
 	$(PYTHON) -m arbmeas.loss_breakdown build/breakdown/spec/sparam_rx/$(BREAKDOWN_CORNER) \
 		--code $(BREAKDOWN_CODE) --case $(BREAKDOWN_CORNER) --date $$(date -u +%F) \
 		--command "make breakdown" --output doc/loss-breakdown.md
+
+# records outside CI, in a configuration of their own (results in doc/cancellation.md and doc/model_records.md)
+RECORDS := benches/model/records.toml
+MODEL_JOBS ?= 3
+
+# the two-path cancellation expression against the whole ring at every code and corner
+cancellation: model layout
+	signoff sim $(RECORDS) cancellation --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --out build/cancellation
+	$(PYTHON) -m arbmeas.cancellation report build/cancellation/spec/cancellation --output doc/cancellation.md \
+		--command "make cancellation" --date $$(date -u +%F) --commit $$(git describe --always --dirty)
+
+# compression past P1dB, isolation from 2.3 to 2.6 GHz and calibration against tone level and
+# frequency, about 9 CPU-minutes a corner
+model-records: model layout
+	signoff sim $(RECORDS) model_records --corner $(MAIN_CORNERS) -j $(MODEL_JOBS) --samples 0 --out build/model-records
+	$(PYTHON) -m arbmeas.model_records report build/model-records/spec/model_records --output doc/model_records.md \
+		--command "make model-records" --date $$(date -u +%F) --commit $$(git describe --always --dirty)
 
 clean:
 	rm -rf build
