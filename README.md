@@ -104,11 +104,11 @@ The two calibration rows that still miss come from one cause. The detectors are 
 
 A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions at tt as the 2.45 GHz tone: the tone check passed, codes 2 to 4 passed, and code 3 was applied with 26.02 dB (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-23, commit 7380cab). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
 
-The datasheet (doc/datasheet.md) still holds the first cut's curves. Design notes on the failures met along the way are in doc/notes/, and the design review's findings with the test or run that covers each are in doc/design_review.rst.
+The datasheet (doc/datasheet.md) gives the IP as a customer reads it, with the results block of this table, plots of every mode at the four corners and the records of the model. Design notes on the failures met along the way are in doc/notes/, and the design review's findings with the test or run that covers each are in doc/design_review.rst.
 
 ## Set-up and use
 
-The project needs ngspice 45, Icarus Verilog, Yosys (with read_slang), the SKY130 PDK at $PDK_ROOT, Python 3.10 or later, KLayout with its Python module (at $PYTHON_EXE) and Magic and Netgen for the layout, and `signoff`, the project's sign-off tool, installed on the machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the IP today (the core's own configuration, signoff/sw_core.toml, ends SIGNOFF PASS).
+The project needs ngspice 45, Icarus Verilog, Yosys (with read_slang), the SKY130 PDK at $PDK_ROOT, Python 3.10 or later, KLayout with its Python module (at $PYTHON_EXE) and Magic and Netgen for the layout, OpenVAF for the model, OpenROAD and OpenSTA with the stock OpenROAD flow at $FLOW_HOME for the logic, and `signoff`, the project's sign-off tool, installed on the machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of the IP today (the core's own configuration, signoff/sw_core.toml, ends SIGNOFF PASS).
 
 Main job, the whole IP calibrating with the 0 dBm tone at tt and then routing both ways, printing its figures:
 
@@ -122,16 +122,26 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit 7380cab on a clean clone (2026-12-23) took 62 minutes and 474 CPU-minutes of ngspice: top 388 (20 runs of each of its two decks), threshold 70 (34 runs) and its planted fault's copy 7.6 (the four nominal corners), switching 3.9, compression 2.4, no_tone 1.8 and sparam_tx 0.1. That is twice the 30 minutes CI aims at. A top run takes about 19 CPU-minutes, almost all of it the calibration transient, whose step is set by the 2.45 GHz tone over up to 5 us of calibration. The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads. `make datasheet CORNER=ss_hot` remakes the plots of doc/img at one corner.
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit 7380cab on a clean clone (2026-12-23) took 62 minutes and 474 CPU-minutes of ngspice: top 388 (20 runs of each of its two decks), threshold 70 (34 runs) and its planted fault's copy 7.6 (the four nominal corners), switching 3.9, compression 2.4, no_tone 1.8 and sparam_tx 0.1. That is twice the 30 minutes CI aims at. A top run takes about 19 CPU-minutes, almost all of it the calibration transient, whose step is set by the 2.45 GHz tone over up to 5 us of calibration. The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
 
-The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). The layout is drawn by `make layout` into build/, which CI does before the sign-off, and `make layout-image` remakes doc/img/sw_core_layout.png.
+The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). So are the records that are too long for CI:
+
+| Target | What it does | Output |
+|---|---|---|
+| `make datasheet TOP_RUN=<top run folder>` | S-parameters, switching and the compression sweep at the four corners, then the plots and the Touchstone files of every mode, corner and code (about 7 CPU-minutes without a top run) | doc/img/*.png, build/datasheet/*.s3p |
+| `make datasheet-table REPORT=<build/signoff> RUN="<commit> <date>"` | the results block of the datasheet from a sign-off build folder | doc/datasheet.md |
+| `make cancellation` | the ring's two-path cancellation expression from each path's gain and phase against ngspice's isolation, every code and corner | doc/cancellation.md |
+| `make model-records` | the Verilog-A model in place of the core: compression, isolation from 2.3 to 2.6 GHz at every code, and the calibration against tone level and frequency (about 37 CPU-minutes) | doc/model_records.md |
+| `make flow` | cal_fsm through the stock OpenROAD flow for sky130hd to a routed block, timed at the slow and fast corners with a 5 percent derate (about 3 CPU-minutes) | build/flow |
+
+The layout is drawn by `make layout` into build/, which CI does before the sign-off, and `make layout-image` remakes doc/img/sw_core_layout.png.
 
 | Directory | Contents |
 |---|---|
-| ip/ | the blocks, hand-written SPICE, one block a file, and ip/sw_core_gen.py, which writes ip/sw_core.spice |
+| ip/ | the blocks, hand-written SPICE, one block a file, ip/sw_core_gen.py, which writes ip/sw_core.spice, and the Verilog-A model (ip/sw_unit.va, ip/sw_core_model.spice) |
 | layout/ | the klayout.db script that draws sw_core, and its snapshot script |
-| rtl/, synth/ | cal_fsm and its Yosys script |
-| benches/ | ngspice decks, the top command bench in benches/top/, and the crossings configuration benches/crossings.toml |
+| rtl/, synth/, flow/ | cal_fsm, its Yosys script, and the stock OpenROAD flow's configuration, constraints and script |
+| benches/ | ngspice decks, the command benches (top, model, logic, flow), and the configurations of the benches outside CI (crossings, datasheet, model records) |
 | arbmeas/ | Python that reads what ngspice writes and prints the figures |
 | tests/ | pytest tests, the Icarus test in tests/logic/, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits (an unedited copy), the IP's configuration, the core's own configuration and the pending list |

@@ -86,7 +86,9 @@ cal_done and cal_err stay as they are until the next cal_start or reset. The bia
 Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in [cal-threshold-offset](notes/cal-threshold-offset.md) and [cal-no-tone-offset](notes/cal-no-tone-offset.md). A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
 
 <!-- model records: calibration against tone level and frequency -->
-Calibration against tone level and frequency, from the Verilog-A model: not measured yet.
+The calibration was also run against tone level and frequency, with cal_fsm in Icarus answered by the Verilog-A model's isolation at each code and the detector trip that copies of the threshold and no-tone benches find at each level ([model records](model_records.md), `make model-records` on 2026-12-23 at commit 1ab271f, mismatch off). At 2.45 GHz and 0 dBm it applies the same codes as the top bench at all four corners. With tones of -3 to 0 dBm every corner applies a code with at least 20 dB of isolation over 2.4 to 2.5 GHz for tone frequencies from 2.400 to 2.550 GHz, and at 2.45 GHz every corner does so from -6 dBm up.
+
+The tone should lie between -5 and 0 dBm at 2.45 GHz. Below that the tone check is the limit at ss_hot, where it fails at -5.94 dBm and passes at -5.75 dBm on a matched tx, so a calibration there ends in cal_err and keeps its code. A tone at 2.35 or 2.38 GHz puts the applied code one step off at the slow corners (19.7 dB at ss_cold and 18.6 dB at ss_hot on the transistors).
 <!-- end of model records -->
 
 ## Supply and current
@@ -94,7 +96,7 @@ Calibration against tone level and frequency, from the Verilog-A model: not meas
 The IP runs from one supply of 1.8 V (1.62 to 1.98 V). While calibrating at tt it draws 62.9 uA, of which 48.6 uA is the analog blocks' mean supply current over the calibration transient and 14.3 uA is the logic's, estimated from its synthesized netlist (row cal_current and the calibration table below). Outside a calibration the bias is off and the analog blocks draw only leakage, which is not measured. The gate driver's charge per tx_en edge is not measured either.
 
 <!-- logic records: OpenSTA power and the routed logic -->
-Logic power of the routed cal_fsm from OpenSTA: not measured yet.
+The logic's part of the calibration current is read by OpenSTA's report_power from the synthesized netlist of cal_fsm, with the activity of the same calibration replayed in Icarus, at the tt Liberty and 1.8 V. That netlist has no clock tree and no wiring. The routed block from the stock OpenROAD flow, replayed with the same inputs and read with its parasitics, drew 37.9 uW (21.0 uA) at tt against 20.7 uW (11.5 uA) for the synthesized netlist on the same calibration, its six clkbuf_4 taking 10.4 uW (`bash flow/run.sh` and benches/top/power.tcl with the routed SPEF, 2026-12-23, circuits of commit 04f5648 with the flow's clock buffers limited to clkbuf_2 and clkbuf_4). The routed logic would therefore add about 9.5 uA to the cal_current row.
 <!-- end of logic records -->
 
 ## Results
@@ -180,8 +182,7 @@ The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 202
 *Transmit gain from tx to ant at 2.45 GHz at tt against the PA's available power, from 0 to 28 dBm, and its compression against the 0 dBm level. The gain falls by 4.1 mdB at 20 dBm and by 11.5 mdB at 28 dBm. Run: `make compression-sweep` (`signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=0,2,...,28`, one run a level) inside `make datasheet`, 2026-12-23, commit c152e31.*
 
 <!-- model records: P1dB and isolation against frequency -->
-The Verilog-A model, stepped to its 1 dB compression point: not measured yet.
-Receive-mode isolation against frequency beyond the band, from the model: not measured yet.
+Neither view reaches its 1 dB compression point below the 24 dBm stretch row. The transistors with the extracted core compress by 0.32 to 0.38 dB at 48 dBm and have no P1dB up to there, while the Verilog-A model reaches it at 35.6 to 39.1 dBm, because its current limit is fitted with the gate held at vdd and at RF the gate follows the drain through its 7 kohm resistor ([model-compression-held-gate](notes/model-compression-held-gate.md)). Breakdown is in neither view, and at 30 dBm ant already swings about 10 V, so levels above the 24 dBm row are not a rating. From 2.3 to 2.6 GHz the model's receive-mode isolation lies within 1.27 dB of the transistors' at every code and corner. Run: `make model-records` on 2026-12-23 at commit 1ab271f ([model records](model_records.md)).
 <!-- end of model records -->
 
 ![Switching](img/switching.png)
