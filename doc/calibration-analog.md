@@ -23,7 +23,7 @@ The comparator holds auto-zero from bias enable until the first firing (the cold
 
 ## Tone check
 
-While tone_chk is high the sense tap stays grounded, and once azc has opened a step of about 6.5 mV is put on latp against latn toward fail. The step node swings from vss to vcm and drives a 1 by 1.6 um MIM into latp against a 1 by 1 um MIM into latn, so only a fraction of a unit MIM sets it. The reference detector's swing at -3 dBm must beat the step, which it does by 4.4 mV at ff_hot, the tightest corner. Without a tone the check fails and cal_fsm ends in cal_err with the previous code kept. On the sweep no offset is added, so the trip does not move with tone level or temperature.
+While tone_chk is high the sense tap stays grounded, and once azc has opened a step of about 6.5 mV is put on latp against latn toward fail. The step node swings from vss to vcm and drives a 1 by 1.6 um MIM into latp against a 1 by 1 um MIM into latn, so only a fraction of a unit MIM sets it. The reference detector's swing at -3 dBm must beat the step, which it does by 4.4 mV at ff_hot, the tightest corner at -3 dBm by that margin. In tone level the tightest corner is ss_hot, whose check fails at -5.94 dBm and passes at -5.75 dBm, while ff_hot still passes at -8 dBm (doc/model_records.md, `make model-records` at commit 1ab271f). Without a tone the check fails and cal_fsm ends in cal_err with the previous code kept. On the sweep no offset is added, so the trip does not move with tone level or temperature.
 
 With az_live the detectors keep their gates and the taps stay live, and only the storage switches auto-zero. cal_fsm uses this for the pair comparison of an even run.
 
