@@ -43,7 +43,7 @@ Serious findings
        passing run keeps a failing code on each side and its centre gives at least 23 dB.
      - top prints each code's decision, the run's edges, the chosen code and the best code of its
        own eight-code S-parameter sweep at every corner. After the revision (R8) the top runs of
-       the .ci/run of commit 7380cab applied the best code at all four corners, and the spread table
+       the .ci/run of commit 0e12435 applied the best code at all four corners, and the spread table
        (doc/spread-table.md) shows a failing code on each side of the run in all 15 cases.
    * - R4
      - Calibration started on reset release. With no tone, a weak tone or tx_en = 1 every code
@@ -185,7 +185,7 @@ Review of the revision after the first cut
      - Spread table on the extracted core (doc/spread-table.md, `make spread` at commit a6de835):
        all 15 corners and crossings keep the run inside the codes at 22.5, 24 and 25.5 dB, and the
        lowest applied isolation is 24.03 dB. tests/logic covers the pair comparison both ways. In
-       the .ci/run of commit 7380cab the top applied the best code at all four corners, and at
+       the .ci/run of commit 0e12435 the top applied the best code at all four corners, and at
        ss_hot it settled its run of codes 1 and 2 by the pair comparison and kept code 2.
    * - R9
      - A common-source detector's own offset (about 4.5 mV of threshold sigma times a gain of 12)
@@ -196,7 +196,7 @@ Review of the revision after the first cut
        during auto-zero, and the preamp pair is an lvt pfet with headroom at ss_cold and ff_hot.
      - cal_threshold, 30 samples: 29 of 30 within 1.5 dB at -3 dBm, 30 of 30 at 0 dBm, still open
        (signoff/pending). rx_iso_mismatch, 16 samples: 16 of 16 at 26.03 to 26.06 dB, none in
-       cal_err (.ci/run of commit 7380cab, 2026-12-23).
+       cal_err (.ci/run of commit 0e12435, 2026-12-23).
    * - R10
      - Each decision carried 18 to 24 percent of the previous code's signal.
      - serious
@@ -211,8 +211,8 @@ Review of the revision after the first cut
      - One transient a threshold sample with the level stepped inside it, the divider fault aimed at
        the short cal_threshold_nominal row, the 10 MHz clock kept.
      - .ci/run's CPU table. The eight bias cycles are all needed (the bias settles within 1 mV by
-       964 ns at ss_cold). The threshold's 34 runs took 70 CPU-min and its fault's copy 7.6, but the
-       20 top runs took 388, so CI took 62 minutes (commit 7380cab), twice its 30-minute aim.
+       964 ns at ss_cold). The threshold's 34 runs took 64 CPU-min and its fault's copy 7.4, but the
+       20 top runs took 301, so CI took 50 minutes (commit 0e12435), well over its 30-minute aim.
    * - R12
      - A fixed no-tone offset moves the trip by 0.37 to 1.53 dB with tone level and temperature.
      - serious

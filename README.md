@@ -63,7 +63,7 @@ A calibration takes at most 5.0 us at 10 MHz from bias_en to cal_done: eight cyc
 
 The RF rows run on the drawn core: sw_core is laid out by layout/sw_core.py, extracted by Magic with C only and its straps and ground returns kept as kit metal resistors (doc/layout.md), and that netlist stands in for its schematic in every bench. The coils, sections, gate driver and calibration analog are not drawn and run from their SPICE netlists, and the threshold and no-tone benches hold no core at all. In the table, "extracted" marks a row whose bench holds the extracted core and "schematic" a row on SPICE netlists only. Note that signoff's own table says "on the schematic" for every row, while its notes list the cells it took from SPICE (every cell but sw_core). The schematic sw_core alone is no longer an RF view, because the ring is tuned to the drawn wiring (design review D2).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit 7380cab (2026-12-23), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit 0e12435 (2026-12-23), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
 
 | Row | Figure | Limit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -75,19 +75,33 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C)
 | rx_iso_untrimmed | top.iso_untrimmed_db | printed | extracted | 22.12 | 14.44 | 13.98 | 22.94 | printed |
 | tx_compression | compression.comp20_db | at most 1.0 dB | extracted | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
 | switch_time | switching.settle_ns | at most 50 ns | extracted | 7.37 | 6.56 | 7.78 | 7.78 | met |
-| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 62.9 | | | | met |
+| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 60.06 | | | | met |
 | cal_threshold | threshold.error_db, 30 samples at tt | -1.5 to 1.5 dB | schematic | -1.375 to +2.125 | | | | missed in 1 of 30 (pending) |
 | cal_threshold_nominal | threshold.error_db, mismatch off | -1.5 to 1.5 dB | schematic | -0.125 | -0.125 to +0.125 | +0.375 to +0.625 | -0.125 | met |
 | no_tone_cal_err | no_tone.check_fail, 16 samples | at least 1 | schematic | 16 of 16 | 14 of 16 | 15 of 16 | 15 of 16 | missed in 4 of 64 (pending) |
 | function_typical | top.route_db, tt only | at least -3.0 dB | extracted | -2.275 | | | | met |
 | function | top.route_db | at least -3.0 dB | extracted | -2.275 | -2.449 | -2.526 | -2.197 | met |
-| model_agreement | model.iso_error_db | at most 2.0 dB | | | | | | not built yet |
-| logic_failures, logic_reset_unknowns | logic.* | 0 | | | | | | not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | flow.* | 0, at least 0 ns | | | | | | not built yet |
+| model_agreement | model.iso_error_db | at most 2.0 dB | model | 0.532 | 0.814 | 0.663 | 0.255 | met |
+| logic_failures | logic.failures | 0 | RTL against a model of the analog | 0 | | | | met |
+| logic_reset_unknowns | logic.reset_unknowns | 0 | RTL and gate netlist | 0 | | | | met |
+| flow_violations | flow.violations | 0 | routed logic | 0 | | | | met |
+| flow_setup_slack | flow.setup_slack_ns, slow and fast, 5% derate | at least 0 ns | routed logic | 77.07 | | | | met |
+| flow_hold_slack | flow.hold_slack_ns, slow and fast, 5% derate | at least 0 ns | routed logic | 0.231 | | | | met |
 | p1db_24dbm (stretch) | compression.comp24_db | at most 1.0 dB | extracted | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met |
 | rx_iso_28db (stretch) | top.iso_db, tt only | at least 28 dB | extracted | 26.02 | | | | missed |
 
-The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only. The core's own configuration (signoff/sw_core.toml, corners tt, ss_hot and ff_cold) passed in the same run: zero DRC errors, an LVS match, and a DC resistance from a ring node to ground in transmit mode of 1.047, 1.470 and 0.623 ohm against 1.5 ohm.
+The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only, and is 48.56 uA of analog supply current from the calibration transient plus 11.50 uA of logic current from OpenSTA's report_power on the synthesized cal_fsm with the activity of the same calibration replayed in Icarus. The routed block would add about 9.5 uA to that (doc/notes/logic-current-clock-tree.md). The model row sets the Verilog-A model (ip/sw_unit.va, compiled by OpenVAF) against the transistors with the extracted core at every code, with its on-resistance and off-state values taken from runs of that core at the same corner, and its worst code is the deepest null at each corner (3, 2, 2 and 5). The logic bench checks cal_fsm's applied code and flags against the calibration rule over 5212 cases of a model of the ring, detectors and comparator, with fixed seeds, and the reset test finds no unknown output on the RTL or the gate netlist. The flow rows come from the stock OpenROAD flow for sky130hd (flow/run.sh) and OpenSTA at ss_100C_1v60 and ff_n40C_1v95. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/divider_tap_count.patch | five MIM units in the reference divider's tap in place of three | cal_threshold_nominal |
+| tests/faults/ring_unit_fingers.patch | ring units of 18 fingers in place of 20, which raises the model's on-resistance | ring_node_on_resistance (signoff/sw_core.toml) |
+| tests/faults/trim_via_missing.patch | via2 left out of every trim switch's drain stack in the drawn core | LVS (signoff/sw_core.toml) |
+| tests/faults/tie_last_run.patch | the run search keeps the last of equal runs | logic_failures |
+
+The ring-unit slip raises a unit's on-resistance by about a ninth. tx_il keeps 0.5 dB of room at its worst corner, so the slip is aimed at the core's on-resistance row, and the RF rows were not run on the slipped copy. The model takes its values from the slipped core, so model_agreement follows it rather than flagging it.
+
+The core's own configuration (signoff/sw_core.toml, corners tt, ss_hot and ff_cold) passed in the same run: zero DRC errors, an LVS match, and a DC resistance from a ring node to ground in transmit mode of 1.047, 1.470 and 0.623 ohm against 1.5 ohm.
 
 What the top bench saw at each corner (the passing run of codes and the applied code, with the best code of its own eight-code S-parameter sweep):
 
@@ -122,7 +136,7 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit 7380cab on a clean clone (2026-12-23) took 62 minutes and 474 CPU-minutes of ngspice: top 388 (20 runs of each of its two decks), threshold 70 (34 runs) and its planted fault's copy 7.6 (the four nominal corners), switching 3.9, compression 2.4, no_tone 1.8 and sparam_tx 0.1. That is twice the 30 minutes CI aims at. A top run takes about 19 CPU-minutes, almost all of it the calibration transient, whose step is set by the 2.45 GHz tone over up to 5 us of calibration. The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit 0e12435 on a clean clone (2026-12-23) took 50 minutes and 380 CPU-minutes of ngspice: top 301 (20 runs of each of its two decks), threshold 64 (34 runs) and its planted fault's copy 7.4 (the four nominal corners), switching 3.1, compression 1.9, no_tone 1.6, model 0.3 and sparam_tx 0.1. The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench a few seconds of Icarus. That is well over the 30 minutes CI aims at. A top run takes about 19 CPU-minutes, almost all of it the calibration transient, whose step is set by the 2.45 GHz tone over up to 5 us of calibration. The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
 
 The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). So are the records that are too long for CI:
 
