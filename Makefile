@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise clean
 
 all: logic
 
@@ -154,6 +154,11 @@ breakdown: layout
 	$(PYTHON) -m arbmeas.loss_breakdown build/breakdown/spec/sparam_rx/$(BREAKDOWN_CORNER) \
 		--code $(BREAKDOWN_CODE) --case $(BREAKDOWN_CORNER) --date $$(date -u +%F) \
 		--command "make breakdown" --output doc/loss-breakdown.md
+
+# noise of the calibration chain at the trip, estimated with .noise at tt and ss_hot, about 1 CPU-minute a corner
+NOISE_CORNERS := tt,ss_hot
+noise:
+	signoff sim benches/noise.toml noise --corner $(NOISE_CORNERS) -j 1 --out build/noise
 
 # records outside CI, in a configuration of their own (results in doc/cancellation.md and doc/model_records.md)
 RECORDS := benches/model/records.toml
