@@ -57,3 +57,35 @@ All runs were made on 2026-12-23 on the schematic, with the circuits of commit 0
 Every threshold sample passed its tone check with the tone present and gave the same decision after a level 10 dB above the trip and after one 10 dB below it.
 
 A top run took 16 CPU-minutes for the nominal draw (16 min 7 s of user time for `signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`), and the 17 runs of the mismatch command above took 266 CPU-minutes. The top's codes follow the trim bank and tanks of this commit, so the figures above judge the calibration and not the RF.
+
+## Noise estimate
+
+Every decision is one sample of the latch inputs (s2p against s2n), so the noise of the detectors and the comparator moves the trip from one decision to the next. ngspice has no periodic noise analysis and its devices are silent in transient, so the figures below are an estimate from `.noise` of a clocked circuit, not a simulation of the decisions themselves.
+
+The bench (benches/noise.sp, in benches/noise.toml) first fires the comparator on the calibration's schedule with the tone at the trip and 1 dB either side, at -3 dBm and then at 0 dBm. That short transient gives the slope of the latch inputs and of the detector outputs against rejection, and the detectors' mean outputs at the trip. Two `.noise` runs then sit at the decision's operating point: bias on, clk low, the detector and storage switches open and the taps live. A DC operating point cannot hold the charge that the open switches leave behind, so 1 GH feeds tie each hold node to its own drain and each storage node to vcm. They act only below 30 Hz, under the 1 kHz start of the sweep. A source in each hold feed brings the detector outputs to the transient's means, which stands in for the rectified tone. The output is s2p against s2n, from 1 kHz to 1 GHz.
+
+The storage takes one sample of the preamp output when azc falls, and the latch takes the second when cmp_clk rises, so the noise ahead of the storage capacitors is weighted by 4 sin²(π f T), with T the time between the two (132 ns at tt, 107 ns at ss_hot). Noise from the second stage on is sampled once and is integrated from 1 kHz. Nothing ahead of the latch averages over those 132 ns, so the decision sees the whole bandwidth of the chain. That bandwidth is set by the detector outputs with their 50k filters, whose corner at the preamp inputs is 6.2 MHz at tt (5.0 MHz at ss_hot), and then by the second stage (8.9 MHz at tt, 6.9 MHz at ss_hot). The preamp is faster than both during the decision, because its storage capacitor then sits in series with the second stage's gate. The chain's corner is 4.6 MHz at tt and its noise bandwidth 5.5 MHz (3.7 and 4.4 MHz at ss_hot).
+
+Two kT/C terms are added by hand. Each storage node holds about 0.39 pF: the 12 by 12 um MIM (295 fF at 2 fF/um² with 0.15 um added to each side), about 90 fF of second-stage gate, the 4 fF step MIM and a few fF of wiring and switches. Its kT/C is 103 uV at 27 C, or 146 uV on latp against latn. Each hold node holds the 22 by 22 um MIM (0.98 pF), so 65 uV of kT/C is frozen there when az falls. The detector gives 21.7 times that at its output at tt (17.4 at ss_hot), 1.4 mV, which the storage would take away entirely if the preamp had settled when azc falls. A kick on the hold node in the bench shows that the preamp output has reached only 80.5 percent of its final step when azc falls 68 ns after az at tt (84.1 percent, 93 ns at ss_hot). The remaining 19.5 percent, 0.39 mV for the pair at the detector outputs, reaches the latch. Both terms use the nominal capacitance and the corner's temperature, which overstates them slightly at ss_hot, where the MIM density is high.
+
+Run: `make noise`, 2026-12-23, commit d77acb8 (circuits unchanged since fb11c9c), schematic, nominal draw. Voltages are rms, and noise at the latch inputs is in uV.
+
+| Figure | tt, -3 dBm | tt, 0 dBm | ss_hot, -3 dBm | ss_hot, 0 dBm |
+|---|---|---|---|---|
+| Slope between the detector outputs | 0.640 mV/dB | 1.275 mV/dB | 0.561 mV/dB | 1.114 mV/dB |
+| Slope at the latch inputs | 11.01 mV/dB | 22.03 mV/dB | 5.63 mV/dB | 11.18 mV/dB |
+| Double-sampled, ahead of the storage | 23 870 | 23 890 | 14 520 | 14 530 |
+| Second stage and after, from 1 kHz | 534 | 534 | 492 | 492 |
+| kT/C of the storage nodes | 495 | 496 | 364 | 363 |
+| kT/C of the hold nodes, past the storage | 6 690 | 6 710 | 2 790 | 2 790 |
+| Total at the latch inputs | 24 800 | 24 820 | 14 790 | 14 800 |
+| Total referred to the detector outputs | 1.44 mV | 1.44 mV | 1.47 mV | 1.48 mV |
+| Total on latp against latn | 7.30 mV | 7.30 mV | 6.47 mV | 6.49 mV |
+| Trip error | 2.25 dB | 1.13 dB | 2.63 dB | 1.32 dB |
+| Trip error, 3 sigma | 6.76 dB | 3.38 dB | 7.88 dB | 3.97 dB |
+
+The two detector transistors give two thirds of the noise and their 5k gate resistors another fifth. The noise referred to the detector outputs is the same at both tones, and the trip error halves at 0 dBm only because the rectified swing doubles. The kit's poly resistors make noise, as the bench checks with a res_high_po beside 1 pF, whose noise integrates to 0.998 of kT/C at both corners.
+
+So the estimate puts 3 sigma of the trip well outside the ±1.5 dB of cal_threshold at both tones and both corners, while the threshold bench, whose transient is silent, sees only mismatch. The 6.5 mV step of the tone check is 0.89 sigma of the noise on latp against latn at tt and 1.0 sigma at ss_hot, so read as Gaussian, a check with no tone would pass in about one decision in six. doc/notes/cal-decision-noise.md keeps this as a design failure.
+
+The estimate leaves out the noise that the 2.45 GHz tone folds down to baseband through the detectors, the StrongARM latch's own noise, and the second stage's flicker noise below 1 kHz, which stays nearly constant over a calibration. It also takes the first of the two samples at the decision's operating point, although the storage switches are closed until that sample and the preamp is slower while they are. That sample is therefore quieter than assumed, and the double-sampled term could be up to a factor √2 lower.
