@@ -114,7 +114,7 @@ What the top bench saw at each corner (the passing run of codes and the applied 
 
 Every one of the 16 mismatch samples at tt passed its tone check and applied code 3 with cal_done. The spread table (doc/spread-table.md, `make spread`) predicts the same codes from linear runs over the four corners and eleven single factors and crossings, and keeps a failing code on each side of the run with the trip moved 1.5 dB either way. The RF benches at the crossings are in doc/crossings.md (`make crossings`) and the calibration blocks' in doc/crossings-calibration.md. No bench stopped working and no row was missed there. The receive loss by element is in doc/loss-breakdown.md (`make breakdown`).
 
-The two calibration rows that still miss come from one cause. The detectors are auto-zeroed at the detector and the preamp's offset is stored, but the offset of the second stage and of the StrongARM latch, after the storage capacitors, is left. It moves one trip sample by 2.1 dB at -3 dBm and lets 4 of 64 samples pass the tone check with no tone. Three attempts are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. The third, a second offset storage ahead of the latch, fixed both rows' worst samples but made the second stage slow enough to move the nominal trip at ss_hot to -1.875 dB, so it was not kept.
+The two calibration rows that still miss come from one cause. The detectors are auto-zeroed at the detector and the preamp's offset is stored, but the offset of the second stage and of the StrongARM latch, after the storage capacitors, is left. It moves one trip sample by 2.1 dB at -3 dBm and lets 4 of 64 samples pass the tone check with no tone. Three attempts are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. The third, a second offset storage ahead of the latch, fixed both rows' worst samples but made the second stage slow enough to move the nominal trip at ss_hot to -1.875 dB, so it was not kept. A noise estimate of the same chain (`make noise`, an estimate from .noise since ngspice has no periodic noise analysis) puts the trip's rms error at 2.25 dB at -3 dBm and 1.13 dB at 0 dBm at tt, and 2.63 and 1.32 dB at ss_hot, which the silent transients of the threshold and no-tone benches do not show. Its three sigma of 3.4 to 7.9 dB is far outside the 1.5 dB of cal_threshold, so the decisions are noise-limited as well. This is open in signoff/pending (calibration_decision_noise) with no fix yet (doc/notes/cal-decision-noise.md).
 
 A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions at tt as the 2.45 GHz tone: the tone check passed, codes 2 to 4 passed, and code 3 was applied with 26.02 dB (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-23, commit 7380cab). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
 

@@ -83,7 +83,7 @@ At 10 MHz a calibration takes 41 cycles (4.1 us) from bias_en to cal_done for an
 
 cal_done and cal_err stay as they are until the next cal_start or reset. The bias is on only while a calibration runs.
 
-Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in [cal-threshold-offset](notes/cal-threshold-offset.md) and [cal-no-tone-offset](notes/cal-no-tone-offset.md). A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
+Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in [cal-threshold-offset](notes/cal-threshold-offset.md) and [cal-no-tone-offset](notes/cal-no-tone-offset.md). The comparator's decisions are also noise-limited. An estimate from .noise puts the trip's rms error at 2.25 dB at -3 dBm and 1.13 dB at 0 dBm at tt (2.63 and 1.32 dB at ss_hot), and the tone check's step at about one sigma of its noise ([cal-decision-noise](notes/cal-decision-noise.md), `make noise` at commit d77acb8). A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
 
 <!-- model records: calibration against tone level and frequency -->
 The calibration was also run against tone level and frequency, with cal_fsm in Icarus answered by the Verilog-A model's isolation at each code and the detector trip that copies of the threshold and no-tone benches find at each level ([model records](model_records.md), `make model-records` on 2026-12-23 at commit 1ab271f, mismatch off). At 2.45 GHz and 0 dBm it applies the same codes as the top bench at all four corners. With tones of -3 to 0 dBm every corner applies a code with at least 20 dB of isolation over 2.4 to 2.5 GHz for tone frequencies from 2.400 to 2.550 GHz, and at 2.45 GHz every corner does so from -6 dBm up.
