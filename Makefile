@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise step-convergence clean
 
 all: logic
 
@@ -159,6 +159,46 @@ breakdown: layout
 NOISE_CORNERS := tt,ss_hot
 noise:
 	signoff sim benches/noise.toml noise --corner $(NOISE_CORNERS) -j 1 --out build/noise
+
+# every carrier transient at its step and at half of it at tt, the top also at a quarter, and the
+# ring's rejection at fixed steps (about 35 CPU-minutes, doc/step-convergence.md)
+CONVERGENCE := build/convergence
+CONVERGENCE_TOML := benches/convergence.toml
+CONVERGENCE_RUNS := top-kept top-half top-quarter threshold-kept threshold-half compression-kept \
+	compression-half switching-kept switching-half no_tone-kept no_tone-half ring
+CONVERGENCE_JOBS ?= 4
+top-kept_SIM := $(CONFIG) top
+top-half_SIM := $(CONFIG) top
+top-half_ENV := TOP_STEP=24e-12
+top-quarter_SIM := $(CONFIG) top
+top-quarter_ENV := TOP_STEP=12e-12
+threshold-kept_SIM := $(CONFIG) threshold
+threshold-half_SIM := $(CONVERGENCE_TOML) threshold_half
+compression-kept_SIM := $(CONFIG) compression
+compression-half_SIM := $(CONVERGENCE_TOML) compression_half
+switching-kept_SIM := $(CONFIG) switching
+switching-half_SIM := $(CONVERGENCE_TOML) switching_half
+no_tone-kept_SIM := $(CONVERGENCE_TOML) no_tone_nominal
+no_tone-half_SIM := $(CONVERGENCE_TOML) no_tone_half
+ring_SIM := $(CONVERGENCE_TOML) ring_step
+RUN_DIR = $(CONVERGENCE)/$(1)/spec/$(2)/tt
+
+step-convergence: layout logic
+	rm -rf $(CONVERGENCE)
+	$(PYTHON) -m arbmeas.convergence decks $(CONVERGENCE)/decks
+	$(MAKE) -j $(CONVERGENCE_JOBS) $(foreach run,$(CONVERGENCE_RUNS),$(CONVERGENCE)/$(run).cpu)
+	$(PYTHON) -m arbmeas.convergence report \
+		top $(call RUN_DIR,top-kept,top) $(call RUN_DIR,top-half,top) command.log \
+		top $(call RUN_DIR,top-kept,top) $(call RUN_DIR,top-quarter,top) command.log \
+		threshold $(call RUN_DIR,threshold-kept,threshold) $(call RUN_DIR,threshold-half,threshold_half) post.log \
+		compression $(call RUN_DIR,compression-kept,compression) $(call RUN_DIR,compression-half,compression_half) post.log \
+		switching $(call RUN_DIR,switching-kept,switching) $(call RUN_DIR,switching-half,switching_half) post.log \
+		no_tone $(call RUN_DIR,no_tone-kept,no_tone_nominal) $(call RUN_DIR,no_tone-half,no_tone_half) post.log
+	cat $(call RUN_DIR,ring,ring_step)/post.log
+	for run in $(CONVERGENCE_RUNS); do echo "$$run: $$(cat $(CONVERGENCE)/$$run.cpu) CPU-seconds"; done
+
+$(CONVERGENCE)/%.cpu:
+	$($*_ENV) $(PYTHON) -m arbmeas.convergence timed $@ signoff sim $($*_SIM) --corner tt --samples 0 --out $(CONVERGENCE)/$*
 
 # records outside CI, in a configuration of their own (results in doc/cancellation.md and doc/model_records.md)
 RECORDS := benches/model/records.toml

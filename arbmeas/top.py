@@ -12,6 +12,10 @@ from arbmeas.sparams import band_db, read_wrdata
 
 TONE_HZ = 2.45e9
 WINDOW_S = 50e-9
+# the ring settles to 0.001 dB within 30 ns of a tx_en edge or of the tone's move
+SETTLE_S = 40e-9
+# The source frequency is pre-warped for the nominal step, so nearly every step must have it.
+MIN_NOMINAL_SHARE = 0.95
 RESET_CODE = 4
 # report_power's figures are at the tt Liberty's own supply
 LIBERTY_VDD = 1.8
@@ -119,6 +123,15 @@ def decisions(table, vdd, clock_period=100e-9):
     return result
 
 
+def latch_margins(table, vdd):
+    """s2p less s2n in V 1 ns before every comparator firing, positive toward fail."""
+    time = table["time"]
+    fires = rising_edges(time, column(table, "cmp_clk"), vdd / 2)
+    positive = column(table, "xip.xsense.xcmp.s2p")
+    negative = column(table, "xip.xsense.xcmp.s2n")
+    return [value_at(time, positive, fire - 1e-9) - value_at(time, negative, fire - 1e-9) for fire in fires]
+
+
 def longest_run(passes):
     """(first, last, lower middle) of the longest run of passing codes, lowest on a tie.
 
@@ -207,12 +220,12 @@ def route_gains(logic, rf, vdd, frequency=TONE_HZ):
     enable = column(logic, "tx_en") > vdd / 2
     falls = time[1:][~enable[1:] & enable[:-1]]
     rises = time[1:][enable[1:] & ~enable[:-1]]
-    if len(rises) != 1 or len(falls) != 1 or falls[0] - rises[0] < 2 * WINDOW_S:
-        raise TopError("tx_en should be high once, for at least 100 ns")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] - rises[0] < SETTLE_S + WINDOW_S:
+        raise TopError(f"tx_en should be high once, for at least {(SETTLE_S + WINDOW_S) * 1e9:.0f} ns")
     rf_time = rf["time"]
     tx_stop = falls[0] - 1e-9
     rx_stop = rf_time[-1]
-    if rx_stop - falls[0] < 2 * WINDOW_S:
+    if rx_stop - falls[0] < SETTLE_S + WINDOW_S:
         raise TopError("record ends too soon after tx_en falls")
 
     def gain(output, source, stop):
@@ -252,6 +265,10 @@ def calibration(folder, vdd, power_report, replay, tone=TONE_HZ):
     rf = read_table(folder / "rf.txt")
 
     fired = decisions(logic, vdd)
+    margins = latch_margins(logic, vdd)
+    for (kind, code, fails), margin in zip(fired, margins):
+        print(f"firing {kind} at code {code}: latch inputs {margin * 1e3:+.3f} mV, "
+              f"{'fail' if fails else 'pass'}")
     expected, expect_done = expected_code(fired)
 
     start, stop = calibration_window(logic, vdd)
@@ -280,6 +297,12 @@ def calibration(folder, vdd, power_report, replay, tone=TONE_HZ):
           f"transient {analog * 1e6:.2f} uA; logic current of the synthesized netlist from "
           f"report_power over the replayed calibration at the tt Liberty and {LIBERTY_VDD:g} V "
           f"{logic_part * 1e6:.2f} uA")
+
+    share = read_scalar(folder / "step_share.txt")
+    print(f"{share * 100:.2f} percent of the transient's steps at the nominal step")
+    if share < MIN_NOMINAL_SHARE:
+        raise TopError(f"only {share * 100:.1f} percent of the steps at the nominal step, "
+                       f"so the pre-warped source does not hold")
 
     vth = read_scalar(folder / "vth_calibrate.txt")
     print(f"probe device threshold in the calibration run {vth * 1e3:.4f} mV")

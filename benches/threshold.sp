@@ -79,12 +79,13 @@ xcal rx tx bias_en cmp_clk tone_chk az_live cmp_out vdd vss cal_sense
 
 .control
 set num_threads=1
-* At the project's reltol of 1e-4 the run takes about three times as long. Both detectors
-* see the same carrier and the same step, so we loosen it here, and 40 ps (ten points a
-* carrier cycle) moved the trip by under 0.05 dB against 25 ps.
+* Both detectors see the same carrier at the same step, so the trip holds at a coarse step.
+* At 40 ps every decision was the same as at 80 ps and the latch inputs moved by at most
+* 0.4 mV, about 0.03 dB (doc/step-convergence.md). No ring is in this deck, so the
+* tone is not pre-warped as in the top bench.
 option reltol=1e-3
 save v(cmp_out) v(cmp_clk) v(vdd) v(level) v(tamp)
-tran 1n 5430n 0 40p
+tran 1n 5430n 0 80p
 linearize v(cmp_out) v(cmp_clk) v(vdd) v(level) v(tamp)
 set wr_singlescale
 set wr_vecnames

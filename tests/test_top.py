@@ -19,7 +19,8 @@ def write_table(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, upper_worse=None):
+def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, upper_worse=None,
+                 tx_window=(5450e-9, 5600e-9)):
     """A calibration as the deck writes it, 1 ns grid.
 
     Flush at 900 ns, tone check at 1300 ns, codes from 1600 ns, and a pair
@@ -29,12 +30,15 @@ def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, uppe
     code = np.full(len(time), 4)
     cmp_clk = np.zeros(len(time))
     cmp_out = np.zeros(len(time))
+    # latch inputs 5 mV toward each decision, s2n at 1 V
+    latch = np.full(len(time), 1.0)
     tone_chk = np.zeros(len(time))
     az_live = np.zeros(len(time))
 
     def fire(at, fail):
         cmp_clk[(time >= at) & (time < at + 100e-9)] = VDD
         cmp_out[time >= at + 3e-9] = VDD if fail else 0.0
+        latch[(time >= at - 20e-9) & (time < at)] = 1.005 if fail else 0.995
 
     fire(900e-9, True)
     tone_chk[(time >= 1100e-9) & (time < 1400e-9)] = VDD
@@ -58,16 +62,17 @@ def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, uppe
     bias = np.where((time >= 300e-9) & (time < end), VDD, 0.0)
     flag = np.where(time >= end, VDD, 0.0)
     zero = np.zeros(len(time))
-    tx_en = np.where((time >= 5450e-9) & (time < 5600e-9), VDD, 0.0)
+    tx_en = np.where((time >= tx_window[0]) & (time < tx_window[1]), VDD, 0.0)
     columns = [time] + [VDD * ((code >> bit) & 1) for bit in range(3)]
     clock = np.where((time >= 100e-9) & ((time - 100e-9) % 100e-9 < 50e-9), VDD, 0.0)
     reset = np.where((time >= 10e-9) & (time < 30e-9) | (time >= 60e-9), VDD, 0.0)
     start = np.where((time >= 70e-9) & (time < 370e-9), VDD, 0.0)
     columns += [bias, cmp_clk, tone_chk, az_live, cmp_out, flag if done else zero,
-                zero if done else flag, tx_en, clock, reset, start, -current * time]
+                zero if done else flag, tx_en, clock, reset, start, latch, np.ones(len(time)),
+                -current * time]
     names = ["time", "v(trim0)", "v(trim1)", "v(trim2)", "v(bias_en)", "v(cmp_clk)", "v(tone_chk)",
              "v(az_live)", "v(cmp_out)", "v(cal_done)", "v(cal_err)", "v(tx_en)", "v(clk)", "v(rst_n)",
-             "v(cal_start)", "charge"]
+             "v(cal_start)", "v(xip.xsense.xcmp.s2p)", "v(xip.xsense.xcmp.s2n)", "charge"]
     write_table(path, names, columns)
 
 
@@ -186,6 +191,7 @@ def calibration_folder(folder, fails, applied, done=True, tx_out=0.26, rx_out=0.
     logic_record(folder / "logic.txt", fails, applied, done, **record)
     rf_record(folder / "rf.txt", tx_out, rx_out)
     scalar(folder / "vth_calibrate.txt", 0.45)
+    scalar(folder / "step_share.txt", 0.97)
     (folder / "power.log").write_text(POWER_REPORT)
     (folder / "replay.log").write_text(replay_line(applied, done))
 
@@ -251,6 +257,38 @@ def test_decision_read_after_firing(tmp_path):
     expected += [("code", code, bool(fail)) for code, fail in enumerate(fails)]
     expected += [("live", 2, False), ("pair", 3, True)]
     assert result == expected
+
+
+def test_latch_margins(tmp_path):
+    fails = [1, 0, 0, 0, 0, 1, 1, 0]
+    logic_record(tmp_path / "logic.txt", fails, 2)
+    margins = top.latch_margins(top.read_table(tmp_path / "logic.txt"), VDD)
+    expected = [5e-3, -5e-3] + [5e-3 if fail else -5e-3 for fail in fails]
+    assert margins == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("window, accepted", [((5500e-9, 5600e-9), True), ((5520e-9, 5600e-9), False)])
+def test_transmit_window_length(tmp_path, window, accepted):
+    logic_record(tmp_path / "logic.txt", [1, 1, 0, 0, 0, 1, 1, 1], 3, tx_window=window)
+    rf_record(tmp_path / "rf.txt", 0.25, 0.22)
+    logic = top.read_table(tmp_path / "logic.txt")
+    rf = top.read_table(tmp_path / "rf.txt")
+    if accepted:
+        assert top.route_gains(logic, rf, VDD)[0] == pytest.approx(gain_db(0.25), abs=0.02)
+    else:
+        with pytest.raises(TopError, match="tx_en should be high once"):
+            top.route_gains(logic, rf, VDD)
+
+
+@pytest.mark.parametrize("share, accepted", [(0.96, True), (0.90, False)])
+def test_step_share(tmp_path, share, accepted):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    scalar(tmp_path / "step_share.txt", share)
+    if accepted:
+        calibrate(tmp_path)
+    else:
+        with pytest.raises(TopError, match="nominal step"):
+            calibrate(tmp_path)
 
 
 def test_average_current(tmp_path):
@@ -431,3 +469,10 @@ def test_sparams_missing_code_fails(tmp_path):
     (tmp_path / "sparam_code6.txt").unlink()
     with pytest.raises((TopError, OSError, ValueError)):
         top.sparams(tmp_path, 4)
+
+
+def test_step_share_missing_fails(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    (tmp_path / "step_share.txt").unlink()
+    with pytest.raises(TopError, match="step_share"):
+        calibrate(tmp_path)

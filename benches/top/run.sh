@@ -30,20 +30,20 @@ check_log() {
 }
 
 # logic build
-# Every sample of a corner runs this at once, so the build holds a lock and
-# replaces its outputs only when they are complete.
+# Every sample of a corner runs this at once, so the synthesis holds a lock and
+# replaces its output only when it is complete. The co-simulation image of
+# cal_fsm and the bench's sequencer goes into the run folder, under a bare name.
+source benches/top/cosim.sh
 mkdir -p build/logic
 (
     flock 9
-    if [ ! -s build/logic/cal_fsm.vvp ] || [ rtl/cal_fsm.sv -nt build/logic/cal_fsm.vvp ]; then
-        iverilog -g2012 -o build/logic/cal_fsm.vvp.part rtl/cal_fsm.sv
-        mv -f build/logic/cal_fsm.vvp.part build/logic/cal_fsm.vvp
-    fi
     if [ ! -s build/logic/cal_fsm_synth.v ] || [ rtl/cal_fsm.sv -nt build/logic/cal_fsm_synth.v ] \
         || [ synth/cal_fsm.ys -nt build/logic/cal_fsm_synth.v ]; then
         TMPDIR=/tmp yosys -q -l "$run/yosys.log" -c synth/cal_fsm.ys > /dev/null
     fi
 ) 9> build/logic/.lock
+iverilog -g2012 -o "$run/top_bench.vvp" rtl/cal_fsm.sv benches/top/top_bench.sv
+fsm_model=$(cosim_model fsm top_bench.vvp)
 
 # shared analog part
 # Both runs must see the same mismatch draw, so the IP is instantiated first and
@@ -62,50 +62,60 @@ vdd vdd 0 {vdd}
 probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
 
 # run one, calibration and both routes
-# The longest calibration (an even run and its pair comparison) ends at 5350 ns.
-# tx_en is then high from 5450 to 5600 ns, the tone at tx stops at 5600 ns when a
-# second source cancels it, and the tone at ant starts there.
+# With the bridges and d_cosim in the deck ngspice cuts trtol to 1, which holds
+# the step far under its maximum. xtrtol=7 gives it back, and the step then sits
+# at its maximum over nearly the whole run.
+# A trapezoidal step h makes every linear part of the circuit answer a sampled
+# tone at f as it would answer (2/h) tan(pi f h) in continuous time, 1.1 percent
+# high at 24 ps. So the source runs at the frequency that the step maps onto the
+# tone, and the ring is seen at the tone itself (doc/step-convergence.md).
+step=${TOP_STEP:-48e-12}
+source_hz=$(awk -v f="$tone" -v h="$step" 'BEGIN { x = atan2(0, -1) * f * h; printf "%.9e", atan2(x, 1) / (x / f) }')
+half_vdd=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+# The longest calibration ends near 5270 ns and its routes 300 ns later.
+stop_bound=5800n
+
 cat > "$run/calibrate.sp" <<EOF
 * arbringswitch calibrating with cal_fsm, then both routes
 $analog
-* At the project's reltol of 1e-4 the carrier holds the step near 6 ps and this run
-* takes about 20 CPU-minutes, so we loosen it here. On one tt mismatch sample both
-* gave the same decisions, route gains within 0.02 dB and the same current.
-* The S-parameter run is linear and keeps the project's setting.
-.option reltol=1e-3
+* At the project's reltol of 1e-4 the carrier holds the step far below its maximum,
+* so we loosen it here. The S-parameter run is linear and keeps the project's setting.
+.option reltol=1e-3 xtrtol=7 klu
 
 * rf ports
-vtone txs1 0 sin(0 0.632 $tone 0)
-vstop txs txs1 sin(0 -0.632 $tone 5600n)
+* The tone drives tx until tone_at_ant rises, then drives ant.
+btone txs 0 v = 0.632*sin(2*pi*$source_hz*time)*(1 - v(at_ant))
 rtx txs tx 50
-vant ants 0 sin(0 0.632 $tone 5600n)
+bant ants 0 v = 0.632*sin(2*pi*$source_hz*time)*v(at_ant)
 rant ants ant 50
 rrx rx 0 50
 
 * bench logic, 150 ps edges through 500 ohm
-vclk clk_drive 0 pulse(0 {vdd} 100n 150p 150p 49.85n 100n)
+vclk clk_drive 0 pulse(0 {vdd} 20n 150p 150p 49.85n 100n)
 rclk clk_drive clk 500
 cclk clk 0 2f
-vrst rst_drive 0 pwl(0 0 10n 0 10.15n {vdd} 30n {vdd} 30.15n 0 60n 0 60.15n {vdd})
+vrst rst_drive 0 pwl(0 0 1n 0 1.15n {vdd} 4n {vdd} 4.15n 0 8n 0 8.15n {vdd})
 rrst rst_drive rst_n 500
 crst rst_n 0 2f
-vstart start_drive 0 pwl(0 0 70n 0 70.15n {vdd} 370n {vdd} 370.15n 0)
+vstart start_drive 0 pwl(0 0 10n 0 10.15n {vdd} 310n {vdd} 310.15n 0)
 rstart start_drive cal_start 500
 cstart cal_start 0 2f
-vtxen en_drive 0 pwl(0 0 5450n 0 5450.15n {vdd} 5600n {vdd} 5600.15n 0)
-ren en_drive tx_en 500
+ren o_tx_drive tx_en 500
 ccmp cmp_out 0 2f
 
-* cal_fsm
+* cal_fsm and the sequencer
 * The reset pulse starts high because d_cosim's inputs start low without an
 * event, which would leave the flip-flops unknown.
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=120p t_fall=120p
-.model fsm d_cosim simulation="ivlng" sim_args=["$root/build/logic/cal_fsm.vvp"]
+.model to_bench dac_bridge out_low=0 out_high=1 t_rise=120p t_fall=120p
+$fsm_model
 ain [clk rst_n cal_start tx_en cmp_out] [d_clk d_rst_n d_start d_tx_en d_cmp] to_logic
-afsm [d_clk d_rst_n d_start d_tx_en d_cmp] [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_chk d_live d_done d_err] fsm
-aout [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_chk d_live d_done d_err]
-+ [o_trim2 o_trim1 o_trim0 o_bias o_cmp_clk o_chk o_live o_done o_err] from_logic
+afsm [d_clk d_rst_n d_start d_tx_en d_cmp]
++ [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_chk d_live d_done d_err d_tx_drive d_at_ant d_end] fsm
+aout [d_trim2 d_trim1 d_trim0 d_bias d_cmp_clk d_chk d_live d_done d_err d_tx_drive d_end]
++ [o_trim2 o_trim1 o_trim0 o_bias o_cmp_clk o_chk o_live o_done o_err o_tx_drive record_end] from_logic
+atone [d_at_ant] [at_ant] to_bench
 
 * cell outputs, about 2 kohm for a _1 flip-flop
 rtrim2 o_trim2 trim2 2k
@@ -124,26 +134,36 @@ cerr cal_err 0 5f
 set num_threads=1
 save v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out)
 save v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) v(ant) v(rx) v(txs) v(ants) i(vdd) $probe
-tran 1n 5750n 0 24p
+* the latch inputs give each decision's margin, and the stop condition reads a saved node only
+save v(xip.xsense.xcmp.s2p) v(xip.xsense.xcmp.s2n) v(record_end)
+stop when v(record_end) > $half_vdd
+tran 1n $stop_bound 0 $step
 let vth_probe = $probe
 let last_point = length(vth_probe) - 1
 let vth_end = vth_probe[\$&last_point]
 echo "\$&vth_end" > vth_calibrate.txt
 
-* rf windows, from 5500 ns to the end
-let first = floor(length(time)*mean(time lt 5500n) + 0.5)
-let last = length(time) - 1
-let t_rf = time[\$&first,\$&last]
-let ant_rf = v(ant)[\$&first,\$&last]
-let rx_rf = v(rx)[\$&first,\$&last]
-let txs_rf = v(txs)[\$&first,\$&last]
-let ants_rf = v(ants)[\$&first,\$&last]
+* share of the steps at the nominal size, on which the source's frequency rests
+let penult_point = last_point - 1
+let steps = time[1,\$&last_point] - time[0,\$&penult_point]
+let nominal_share = mean(steps gt 0.99*$step)
+echo "\$&nominal_share" > step_share.txt
+
+* rf windows, the last 260 ns
+let t_end = time[\$&last_point]
+let rf_start = t_end - 260n
+let first = floor(length(time)*mean(time lt rf_start) + 0.5)
+let t_rf = time[\$&first,\$&last_point]
+let ant_rf = v(ant)[\$&first,\$&last_point]
+let rx_rf = v(rx)[\$&first,\$&last_point]
+let txs_rf = v(txs)[\$&first,\$&last_point]
+let ants_rf = v(ants)[\$&first,\$&last_point]
 let charge = integ(i(vdd))
 
 set wr_singlescale
 set wr_vecnames
-linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) charge
-wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) charge
+linearize v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) v(xip.xsense.xcmp.s2p) v(xip.xsense.xcmp.s2n) charge
+wrdata logic.txt v(trim0) v(trim1) v(trim2) v(bias_en) v(cmp_clk) v(tone_chk) v(az_live) v(cmp_out) v(cal_done) v(cal_err) v(tx_en) v(clk) v(rst_n) v(cal_start) v(xip.xsense.xcmp.s2p) v(xip.xsense.xcmp.s2n) charge
 setplot new
 let time = tran1.t_rf
 let ant = tran1.ant_rf
@@ -157,10 +177,11 @@ wrdata rf.txt ant rx txs ants
 EOF
 
 cd "$run"
-rm -f logic.txt rf.txt vth_calibrate.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
+rm -f logic.txt rf.txt vth_calibrate.txt step_share.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
 rm -f stimulus.txt window.txt power.vvp calibration.vcd power.log power_tb.log replay.log
 ngspice -b calibrate.sp > calibrate.log 2>&1 || { echo "ngspice failed on calibrate.sp" >&2; exit 1; }
 check_log calibrate.log
+cosim_check calibrate.log
 cd "$root"
 
 # logic power
@@ -182,7 +203,7 @@ POWER_NETLIST=build/logic/cal_fsm_synth.v POWER_SDC=flow/constraint.sdc POWER_VC
     || { cat "$run/power.log" >&2; echo "sta failed on benches/top/power.tcl" >&2; exit 1; }
 cat "$run/power.log"
 "$python" -m arbmeas.top calibration "$run" --vdd "$vdd" --power "$run/power.log" \
-    --replay "$run/replay.log" --tone "$tone"
+    --replay "$run/replay.log" --tone "$source_hz"
 code=$(cat "$run/chosen_code.txt")
 
 # run two, S-parameters in receive mode at every code
