@@ -17,12 +17,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# cal_fsm for d_cosim, and its synthesized netlist for the logic current
-logic: build/logic/cal_fsm.vvp build/logic/cal_fsm_synth.v
-
-build/logic/cal_fsm.vvp: rtl/cal_fsm.sv
-	mkdir -p build/logic
-	iverilog -g2012 -o $@ $<
+# cal_fsm's synthesized netlist for the logic current; the top bench compiles its own co-simulation image
+logic: build/logic/cal_fsm_synth.v
 
 build/logic/cal_fsm_synth.v: rtl/cal_fsm.sv synth/cal_fsm.ys
 	mkdir -p build/logic

@@ -199,9 +199,9 @@ def compare(kept, half, log):
 def report(pairs):
     for bench, kept, half, log in pairs:
         rows, same = compare(kept, half, log)
-        print(f"{bench}: decisions {'the same' if same else 'DIFFER'} at half the step")
+        print(f"{bench} ({kept} against {half}): decisions {'the same' if same else 'DIFFER'} at the finer step")
         for name, at_kept, at_half in rows:
-            print(f"  {name}: {at_kept:.4f} at the kept step, {at_half:.4f} at half of it, "
+            print(f"  {name}: {at_kept:.4f} at the kept step, {at_half:.4f} at the finer step, "
                   f"moved {at_half - at_kept:+.4f}")
         if bench == "top":
             kept_margins = margins(Path(kept) / log)

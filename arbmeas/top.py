@@ -452,7 +452,7 @@ def main(argv=None):
     first.add_argument("--vdd", type=float, required=True)
     first.add_argument("--power", required=True, help="report_power output over the calibration")
     first.add_argument("--replay", required=True, help="log of the replay run without a VCD")
-    first.add_argument("--tone", type=float, default=TONE_HZ, help="tone frequency in Hz")
+    first.add_argument("--tone", type=float, default=TONE_HZ, help="frequency of the tone in the record in Hz (the pre-warped source)")
     second = commands.add_parser("sparams")
     second.add_argument("folder")
     second.add_argument("--code", type=int, required=True)

@@ -47,6 +47,7 @@ set wr_vecnames
 save pa ant
 
 * every level runs with the same step and window
+* At 1 ps both figures were the same as at 2 ps to 0.0001 dB (doc/step-convergence.md).
 alterparam pa_amp = 0.6325
 reset
 tran 2p 10n 4n 2p

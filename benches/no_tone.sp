@@ -33,7 +33,8 @@ xcal rx tx bias_en cmp_clk tone_chk az_live cmp_out vdd vss cal_sense
 
 .control
 set num_threads=1
-* The latch inputs give the check's margin, positive toward fail.
+* The latch inputs give the check's margin, positive toward fail. At 0.5 ns the check and its
+* margin were the same as at 1 ns (doc/step-convergence.md).
 save v(cmp_out) v(cmp_clk) v(vdd) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)
 tran 1n 1140n 0 1n
 linearize v(cmp_out) v(cmp_clk) v(vdd) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)

@@ -48,6 +48,7 @@ Xdut ant tx rx tx_en trim0 trim1 trim2 bias_en cmp_clk tone_chk az_live cmp_out 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* At 2.5 ps the settling time was the same as at 5 ps to 1 ps (doc/step-convergence.md).
 save tx_en ant rx
 
 * receive to transmit

@@ -68,7 +68,9 @@ probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
 # A trapezoidal step h makes every linear part of the circuit answer a sampled
 # tone at f as it would answer (2/h) tan(pi f h) in continuous time, 1.1 percent
 # high at 24 ps. So the source runs at the frequency that the step maps onto the
-# tone, and the ring is seen at the tone itself (doc/step-convergence.md).
+# tone, and the ring is seen at the tone itself. At 24 and 12 ps every firing and
+# the code were the same as at 48 ps, and route_db moved by under 0.002 dB
+# (doc/step-convergence.md). TOP_STEP sets another step.
 step=${TOP_STEP:-48e-12}
 source_hz=$(awk -v f="$tone" -v h="$step" 'BEGIN { x = atan2(0, -1) * f * h; printf "%.9e", atan2(x, 1) / (x / f) }')
 half_vdd=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
