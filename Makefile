@@ -67,8 +67,8 @@ top: logic
 	signoff sim $(CONFIG) top --corner tt --samples 0
 
 # datasheet plots and Touchstone files, every mode and corner, on the extracted core
-# TOP_RUN can name a finished top run folder (spec/top/tt of a signoff build), since a top run
-# costs about 19 CPU-minutes; without it the top bench runs once at tt.
+# TOP_RUN can name a finished top run folder (spec/top/tt of a signoff build); without it the
+# top bench runs once at tt, about 4 CPU-minutes.
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_hot
 DATASHEET_JOBS ?= 2
 COMPRESSION_LEVELS := 0,2,4,6,8,10,12,14,16,18,20,22,24,26,28

@@ -14,8 +14,10 @@ TONE_HZ = 2.45e9
 WINDOW_S = 50e-9
 # the ring settles to 0.001 dB within 30 ns of a tx_en edge or of the tone's move
 SETTLE_S = 40e-9
-# The source frequency is pre-warped for the nominal step, so nearly every step must have it.
-MIN_NOMINAL_SHARE = 0.95
+# The tone at cal_start is specified within 5 MHz, so the frequency at which the steps make the
+# ring see the source may stray no further, averaged over any clock cycle.
+TONE_TOLERANCE_HZ = 5e6
+CLOCK_PERIOD_S = 100e-9
 RESET_CODE = 4
 # report_power's figures are at the tt Liberty's own supply
 LIBERTY_VDD = 1.8
@@ -259,7 +261,27 @@ def average_current(logic, start, stop):
     return current
 
 
-def calibration(folder, vdd, power_report, replay, tone=TONE_HZ):
+def seen_frequency(step, source):
+    """Frequency at which a trapezoidal step makes a linear network see a sampled source."""
+    return np.tan(np.pi * source * step) / (np.pi * step)
+
+
+def step_frequency(path, source, nominal_step, window=CLOCK_PERIOD_S):
+    """(target, worst) in Hz: the frequency the nominal step maps the source onto, and the
+    furthest that the time-weighted mean over any window of the record strays from it."""
+    table = read_table(path)
+    start, size = table["time"], column(table, "size")
+    if np.any(size <= 0) or np.any(size > 1.001 * nominal_step):
+        raise TopError(f"{path}: steps outside 0 to {nominal_step * 1e12:g} ps")
+    target = float(seen_frequency(nominal_step, source))
+    seen = seen_frequency(size, source)
+    bins = np.floor((start - start[0]) / window).astype(int)
+    weight = np.bincount(bins, size)
+    mean = np.bincount(bins, seen * size)[weight > 0] / weight[weight > 0]
+    return target, float(np.max(np.abs(mean - target)))
+
+
+def calibration(folder, vdd, power_report, replay, tone=TONE_HZ, step=None):
     folder = Path(folder)
     logic = read_table(folder / "logic.txt")
     rf = read_table(folder / "rf.txt")
@@ -298,11 +320,14 @@ def calibration(folder, vdd, power_report, replay, tone=TONE_HZ):
           f"report_power over the replayed calibration at the tt Liberty and {LIBERTY_VDD:g} V "
           f"{logic_part * 1e6:.2f} uA")
 
-    share = read_scalar(folder / "step_share.txt")
-    print(f"{share * 100:.2f} percent of the transient's steps at the nominal step")
-    if share < MIN_NOMINAL_SHARE:
-        raise TopError(f"only {share * 100:.1f} percent of the steps at the nominal step, "
-                       f"so the pre-warped source does not hold")
+    if step is None:
+        raise TopError("the calibration's nominal step is needed to judge the pre-warped source")
+    target, worst = step_frequency(folder / "steps.txt", tone, step)
+    print(f"the steps put the ring at {target / 1e9:.4f} GHz, and any clock cycle's mean "
+          f"at most {worst / 1e6:.2f} MHz from it")
+    if worst > TONE_TOLERANCE_HZ:
+        raise TopError(f"the steps moved the frequency seen by the ring by {worst / 1e6:.1f} MHz "
+                       f"over a clock cycle, beyond the tone's {TONE_TOLERANCE_HZ / 1e6:g} MHz")
 
     vth = read_scalar(folder / "vth_calibrate.txt")
     print(f"probe device threshold in the calibration run {vth * 1e3:.4f} mV")
@@ -453,6 +478,8 @@ def main(argv=None):
     first.add_argument("--power", required=True, help="report_power output over the calibration")
     first.add_argument("--replay", required=True, help="log of the replay run without a VCD")
     first.add_argument("--tone", type=float, default=TONE_HZ, help="frequency of the tone in the record in Hz (the pre-warped source)")
+    first.add_argument("--step", dest="time_step", type=float, required=True,
+                       help="the calibration's nominal step in s")
     second = commands.add_parser("sparams")
     second.add_argument("folder")
     second.add_argument("--code", type=int, required=True)
@@ -461,7 +488,7 @@ def main(argv=None):
     if args.step == "stimulus":
         return write_stimulus(args.folder, args.vdd)
     if args.step == "calibration":
-        return calibration(args.folder, args.vdd, args.power, args.replay, args.tone)
+        return calibration(args.folder, args.vdd, args.power, args.replay, args.tone, args.time_step)
     return sparams(args.folder, args.code)
 
 

@@ -259,3 +259,49 @@ na and nb are shorted by the on shunts there. Two findings were shown.
      - The schematic core is not an RF view. Every RF row, the spread and the crossings run on the
        extracted core, and the README says so.
      - signoff/arbringswitch.toml and benches/crossings.toml give sw_core its layout key.
+
+Review of the revision after the drawn core
+-------------------------------------------
+
+The revision after the drawn core sets budgets for the calibration's decisions, the extraction and
+the coil. Its review worked five cases by hand and with short runs (V1 to V5), and two more were
+measured at the same review (V6, V7). The calibration and extraction findings are worked in with
+those blocks, so only the ones that bear on CI's runs are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - At 3.3 CPU-minutes a microsecond of calibration, counted decisions and a later storage
+       release would take a top run to 45 to 50 CPU-minutes and CI past 120 minutes.
+     - serious
+     - The CPU comes from the bench first: xtrtol=7 and KLU, a 48 ps step with the tone pre-warped,
+       and route windows that follow the end of the calibration, so a top run at tt takes about
+       3.5 CPU-minutes in place of 15.7. The sequential stop, the faster chain and the retimed
+       window stay with the calibration's own change, inside the same budget.
+     - .ci/run's CPU table (CI_RUN_CPU). Counting is not built yet.
+   * - V6
+     - With xtrtol=7 the top bench's decisions moved with the step: at 48 ps codes 1 and 4 flipped
+       and code 2 was applied (20.43 dB).
+     - serious
+     - The cause is the trapezoidal step's frequency warp, which put the ring at 2.478 GHz at 24 ps
+       and 2.568 GHz at 48 ps. The source is pre-warped so that the ring is seen at 2.45 GHz, and
+       each carrier transient keeps a step whose half moves no decision and no figure by more than
+       0.02 dB or the bench's resolution.
+     - doc/step-convergence.md (`make step-convergence`, commit 8d3e36b): the ring_step bench, and
+       every carrier transient at its kept step and at half of it. The threshold bench's spread at
+       finer steps is open (threshold_step_spread in signoff/pending).
+   * - V7
+     - From a checkout whose path holds capitals, d_cosim did not find cal_fsm's image and the
+       top transient ran on with the logic's outputs held low after a mere warning.
+     - serious
+     - The image is compiled into the run folder and passed by a bare lower-case name, and the
+       bench fails on the co-simulator's warning.
+     - tests/test_cosim_path.py, and a top run from /work/CapsCheckout/ArbRingSwitch at commit
+       8d3e36b that applied code 3 as from the usual path (doc/step-convergence.md).

@@ -10,6 +10,18 @@ from arbmeas.top import TopError
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 F = 2.45e9
+STEP = 48e-12
+# the source that a 48 ps step maps onto 2.45 GHz
+SOURCE = math.atan(math.pi * 2.45e9 * STEP) / (math.pi * STEP)
+
+
+def steps_record(path, pattern, span=1e-6):
+    """Steps as the deck writes them, repeating the pattern of sizes over the span."""
+    sizes = []
+    while sum(sizes) < span:
+        sizes += list(pattern)
+    start = np.concatenate(([0.0], np.cumsum(sizes)[:-1]))
+    write_table(path, ["time", "size"], [start, np.array(sizes)])
 
 
 def write_table(path, names, columns):
@@ -191,13 +203,13 @@ def calibration_folder(folder, fails, applied, done=True, tx_out=0.26, rx_out=0.
     logic_record(folder / "logic.txt", fails, applied, done, **record)
     rf_record(folder / "rf.txt", tx_out, rx_out)
     scalar(folder / "vth_calibrate.txt", 0.45)
-    scalar(folder / "step_share.txt", 0.97)
+    steps_record(folder / "steps.txt", [STEP])
     (folder / "power.log").write_text(POWER_REPORT)
     (folder / "replay.log").write_text(replay_line(applied, done))
 
 
 def calibrate(folder):
-    return top.calibration(folder, VDD, folder / "power.log", folder / "replay.log")
+    return top.calibration(folder, VDD, folder / "power.log", folder / "replay.log", F, STEP)
 
 
 def test_calibration_known_answer(tmp_path, capsys):
@@ -280,15 +292,38 @@ def test_transmit_window_length(tmp_path, window, accepted):
             top.route_gains(logic, rf, VDD)
 
 
-@pytest.mark.parametrize("share, accepted", [(0.96, True), (0.90, False)])
-def test_step_share(tmp_path, share, accepted):
+def test_seen_frequency():
+    # a 24 ps step shows a 2.45 GHz tone at about 2.478 GHz, and maps the pre-warped source back
+    assert top.seen_frequency(24e-12, F) == pytest.approx(2.4783e9, rel=1e-4)
+    assert top.seen_frequency(STEP, SOURCE) == pytest.approx(F, rel=1e-9)
+
+
+@pytest.mark.parametrize("pattern, worst_mhz", [
+    ([STEP], 0.0),
+    # 24 percent of the time in 45 ps steps, which see the source 13.5 MHz low
+    ([STEP, STEP, STEP, 45e-12, STEP, STEP, STEP, 45e-12, 45e-12, STEP, STEP, STEP], 3.2),
+    # 9.4 percent of the time in 10 ps steps, which see it 98.9 MHz low
+    ([STEP, STEP, 10e-12], 9.3),
+])
+def test_step_frequency(tmp_path, pattern, worst_mhz):
+    steps_record(tmp_path / "steps.txt", pattern)
+    target, worst = top.step_frequency(tmp_path / "steps.txt", SOURCE, STEP)
+    assert target == pytest.approx(F, rel=1e-9)
+    assert worst / 1e6 == pytest.approx(worst_mhz, abs=0.5)
+
+
+def test_step_frequency_fails_calibration(tmp_path):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
-    scalar(tmp_path / "step_share.txt", share)
-    if accepted:
+    steps_record(tmp_path / "steps.txt", [STEP, STEP, 10e-12])
+    with pytest.raises(TopError, match="tone's 5 MHz"):
         calibrate(tmp_path)
-    else:
-        with pytest.raises(TopError, match="nominal step"):
-            calibrate(tmp_path)
+
+
+@pytest.mark.parametrize("pattern", [[STEP, 60e-12], [STEP, 0.0]])
+def test_step_frequency_garbled(tmp_path, pattern):
+    steps_record(tmp_path / "steps.txt", pattern)
+    with pytest.raises(TopError):
+        top.step_frequency(tmp_path / "steps.txt", SOURCE, STEP)
 
 
 def test_average_current(tmp_path):
@@ -471,8 +506,15 @@ def test_sparams_missing_code_fails(tmp_path):
         top.sparams(tmp_path, 4)
 
 
-def test_step_share_missing_fails(tmp_path):
+def test_steps_missing_fails(tmp_path):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
-    (tmp_path / "step_share.txt").unlink()
-    with pytest.raises(TopError, match="step_share"):
+    (tmp_path / "steps.txt").unlink()
+    with pytest.raises(TopError, match="steps.txt"):
         calibrate(tmp_path)
+
+
+def test_calibration_command_line(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
+    figures = top.main(["calibration", str(tmp_path), "--vdd", str(VDD), "--power", str(tmp_path / "power.log"),
+                        "--replay", str(tmp_path / "replay.log"), "--tone", str(F), "--step", str(STEP)])
+    assert figures["route_db"] == pytest.approx(gain_db(0.24), abs=0.02)

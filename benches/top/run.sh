@@ -145,11 +145,10 @@ let last_point = length(vth_probe) - 1
 let vth_end = vth_probe[\$&last_point]
 echo "\$&vth_end" > vth_calibrate.txt
 
-* share of the steps at the nominal size, on which the source's frequency rests
+* every step with its start, since the source's frequency rests on the step size
 let penult_point = last_point - 1
-let steps = time[1,\$&last_point] - time[0,\$&penult_point]
-let nominal_share = mean(steps gt 0.99*$step)
-echo "\$&nominal_share" > step_share.txt
+let step_start = time[0,\$&penult_point]
+let step_size = time[1,\$&last_point] - time[0,\$&penult_point]
 
 * rf windows, the last 260 ns
 let t_end = time[\$&last_point]
@@ -174,12 +173,17 @@ let txs = tran1.txs_rf
 let ants = tran1.ants_rf
 setscale time
 wrdata rf.txt ant rx txs ants
+setplot new
+let time = tran1.step_start
+let size = tran1.step_size
+setscale time
+wrdata steps.txt size
 .endc
 .end
 EOF
 
 cd "$run"
-rm -f logic.txt rf.txt vth_calibrate.txt step_share.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
+rm -f logic.txt rf.txt steps.txt vth_calibrate.txt chosen_code.txt sparam_code*.txt vth_sparam.txt
 rm -f stimulus.txt window.txt power.vvp calibration.vcd power.log power_tb.log replay.log
 ngspice -b calibrate.sp > calibrate.log 2>&1 || { echo "ngspice failed on calibrate.sp" >&2; exit 1; }
 check_log calibrate.log
@@ -205,7 +209,7 @@ POWER_NETLIST=build/logic/cal_fsm_synth.v POWER_SDC=flow/constraint.sdc POWER_VC
     || { cat "$run/power.log" >&2; echo "sta failed on benches/top/power.tcl" >&2; exit 1; }
 cat "$run/power.log"
 "$python" -m arbmeas.top calibration "$run" --vdd "$vdd" --power "$run/power.log" \
-    --replay "$run/replay.log" --tone "$source_hz"
+    --replay "$run/replay.log" --tone "$source_hz" --step "$step"
 code=$(cat "$run/chosen_code.txt")
 
 # run two, S-parameters in receive mode at every code

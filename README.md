@@ -146,6 +146,7 @@ The receive-mode spread table, the RF benches at the crossings and the loss brea
 | `make datasheet-table REPORT=<build/signoff> RUN="<commit> <date>"` | the results block of the datasheet from a sign-off build folder | doc/datasheet.md |
 | `make cancellation` | the ring's two-path cancellation expression from each path's gain and phase against ngspice's isolation, every code and corner | doc/cancellation.md |
 | `make model-records` | the Verilog-A model in place of the core: compression, isolation from 2.3 to 2.6 GHz at every code, and the calibration against tone level and frequency (about 37 CPU-minutes) | doc/model_records.md |
+| `make step-convergence` | every carrier transient (top, threshold, no_tone, compression, switching) at tt at its kept step and at half of it, the top also at a quarter, and the ring's rejection at fixed steps with the tone as given and pre-warped (about 35 CPU-minutes) | printed, recorded in doc/step-convergence.md |
 | `make noise` | the calibration chain's noise at the latch inputs from .noise in the decision phase, referred to the trip in dB, at tt and ss_hot (about 1 CPU-minute a corner) | doc/calibration-analog.md |
 | `make flow` | cal_fsm through the stock OpenROAD flow for sky130hd to a routed block, timed at the slow and fast corners with a 5 percent derate (about 3 CPU-minutes) | build/flow |
 

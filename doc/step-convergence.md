@@ -15,7 +15,7 @@ The top bench therefore drives the ring from a source at atan(pi f h) / (pi h), 
 | 24 ps | 2.4783 GHz | 26.34 dB | 24.32 dB | 23.98 dB | 25.86 dB |
 | 48 ps | 2.5679 GHz | 30.50 dB | 24.32 dB | 18.04 dB | 25.86 dB |
 
-Pre-warped, the rejection at 48 ps is within 0.005 dB of that at 6 ps. The AC run at 2.45 GHz gives 24.14 and 26.07 dB. The transient differs from it by about 0.2 dB at every step, which is the 0 dBm tone's own effect. The pre-warp holds only while the step stays at its nominal size, so the top bench writes the share of steps at that size and arbmeas/top.py refuses a record below 95 percent. At reltol=1e-4 the error control took every step under 48 ps, so the calibration keeps reltol=1e-3 (with xtrtol=7, since the bridges and d_cosim make ngspice cut trtol to 1).
+Pre-warped, the rejection at 48 ps is within 0.005 dB of that at 6 ps. The AC run at 2.45 GHz gives 24.14 and 26.07 dB. The transient differs from it by about 0.2 dB at every step, which is the 0 dBm tone's own effect. The pre-warp holds only while the step stays at its nominal size. Where codes far from the null leak strongly, the error control shortens about a quarter of the steps to about 45 ps (1.6 to 2.5 us at ss_hot), which show the source about 14 MHz low. So the top bench writes every step, and arbmeas/top.py refuses a record where the frequency that the steps show the ring, averaged over any clock cycle, strays from 2.45 GHz by more than the tone's specified 5 MHz. At tt it strays by at most 1.3 MHz and at ss_hot by 2.3 MHz. At reltol=1e-4 the error control took every step under 48 ps, so the calibration keeps reltol=1e-3 (with xtrtol=7, since the bridges and d_cosim make ngspice cut trtol to 1).
 
 ## Kept steps
 
@@ -30,6 +30,15 @@ All runs below come from `make step-convergence` on 2026-12-24 at commit 8d3e36b
 | switching | 5 ps | 1.1 min | 2.5 ps | 1.8 min | none | settle_ns 7.373 / 7.373 ns |
 
 The top's S-parameter figures (iso_db, rx_il_db) come from a linear run and do not change with the transient's step. The top bench also prints the latch inputs before each firing. Between 48 and 24 ps they moved by at most 6.4 mV, at code 2, whose margin is 48 to 55 mV, so no decision came near its edge. At 12 ps (15.6 CPU-minutes) the firings and the code were the same again, route_db read -2.2743 dB, and the latch inputs stayed within 9.4 mV of the 48 ps run, the most at code 5, whose margin is 96 to 106 mV.
+
+The corners where the steps stray most were run at half the step as well (`TOP_STEP=24e-12 signoff sim signoff/arbringswitch.toml top --corner C --samples 0` against the same at 48 ps, 2026-12-24, circuits and calibration deck of commit 55caa82).
+
+| Corner | Decisions at 24 ps | Applied code | route_db at 48 / 24 ps | cal_idd_ua at 48 / 24 ps | Latch inputs moved by at most |
+|---|---|---|---|---|---|
+| ss_hot | same (codes 1 to 3 pass) | 2 | -2.507 / -2.505 dB | 48.55 / 48.55 uA | 14.5 mV, at code 1 (margin 42 to 56 mV) |
+| ff_hot | same (codes 4 to 6 pass) | 5 | -2.208 / -2.207 dB | 80.16 / 80.16 uA | 3.1 mV |
+
+At ss_hot code 3 passes by only 5.4 mV at 48 ps and 5.6 mV at 24 ps, the smallest margin of any decision at the four corners, and the step leaves it alone.
 
 The threshold bench holds no ring, only the taps' capacitive dividers, so its tone is not pre-warped. Copies of the deck with the tone pre-warped and nothing else changed moved a decision at 80 ps (trip +0.125 dB at -3 dBm), because the detectors' rectification is not a linear part.
 

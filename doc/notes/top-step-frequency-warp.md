@@ -14,6 +14,6 @@ The ring_step bench shows it on the extracted core at tt, with the tone at tx an
 
 The top bench drives the ring from a source at atan(pi f h) / (pi h), which the step maps back onto the tone, so the ring is judged at 2.45 GHz whatever the step. With that pre-warp, code 2 reads 24.32 dB and code 4 25.86 dB at every step from 6 to 48 ps, within 0.005 dB. The transient and the AC run still differ by about 0.2 dB at both codes, the same at every step, which is the 0 dBm tone's own effect and not the step's.
 
-The pre-warp holds only while the step stays at its nominal size, so the top bench writes the share of its steps at that size and arbmeas/top.py refuses a record where it falls under 95 percent (96.3 percent at 48 ps at tt). At the project's reltol of 1e-4 no step sat at 48 ps, so the calibration keeps reltol=1e-3.
+The pre-warp holds only while the step stays at its nominal size. A first check of the share of steps at that size (at least 95 percent) failed the first CI run at ss_hot (93.0 percent) and ff_hot (94.3 percent), where the error control shortens steps to about 45 ps while codes far from the null leak strongly. Those shorter steps show the source only about 14 MHz low, so the check now judges the frequency itself: the top bench writes every step, and arbmeas/top.py refuses a record where the frequency that the steps show the ring, averaged over any clock cycle, strays from 2.45 GHz by more than the tone's specified 5 MHz (1.3 MHz at tt, 2.3 MHz at ss_hot). At the project's reltol of 1e-4 no step sat at 48 ps, so the calibration keeps reltol=1e-3.
 
 The threshold and no-tone benches hold no ring, only the taps' capacitive dividers, so their tone is not pre-warped. In the threshold bench a pre-warped tone at 80 ps moved a decision, because the detectors' rectification, which is not a linear part, then sees a coarser sampling of a lower frequency.
