@@ -61,8 +61,9 @@ Serious findings
      - A reference detector identical to the sense one, with equal sinks, fed from a MIM divider at
        tx. The trip becomes a capacitor ratio.
      - cal_threshold_nominal, the threshold with mismatch off at every corner: -0.125 dB at tt and
-       ff_hot, up to +0.625 dB at ss_hot (doc/calibration-analog.md), and within 0.4 dB at the five
-       crossings (doc/crossings-calibration.md).
+       ff_hot, up to +0.625 dB at ss_hot at a 40 ps step (doc/calibration-analog.md) and +0.875 dB
+       at the 80 ps step of the .ci/run of commit bcf738d, and within 0.4 dB at the five crossings
+       (doc/crossings-calibration.md).
    * - R6
      - At the deeper trip, 1.5 dB moves the detector output by under 2 mV, and the worst of 30
        samples lies 2.3 to 3.1 sigma out, so a loose offset budget misses the window.
@@ -186,7 +187,10 @@ Review of the revision after the first cut
        all 15 corners and crossings keep the run inside the codes at 22.5, 24 and 25.5 dB, and the
        lowest applied isolation is 24.03 dB. tests/logic covers the pair comparison both ways. In
        the .ci/run of commit 0e12435 the top applied the best code at all four corners, and at
-       ss_hot it settled its run of codes 1 and 2 by the pair comparison and kept code 2.
+       ss_hot it settled its run of codes 1 and 2 by the pair comparison and kept code 2. With
+       the tone pre-warped (.ci/run of commit bcf738d) code 3 at ss_hot, which sits on the trip,
+       passed as well, and the run of 1 to 3 applied code 2 again
+       (doc/notes/spread-detector-ratio.md).
    * - R9
      - A common-source detector's own offset (about 4.5 mV of threshold sigma times a gain of 12)
        saturates the preamp, and an nMOS detector loaded to vdd sits above the pMOS pair's range at
@@ -213,6 +217,8 @@ Review of the revision after the first cut
      - .ci/run's CPU table. The eight bias cycles are all needed (the bias settles within 1 mV by
        964 ns at ss_cold). The threshold's 34 runs took 64 CPU-min and its fault's copy 7.4, but the
        20 top runs took 301, so CI took 50 minutes (commit 0e12435), well over its 30-minute aim.
+       After the step study (V2, V6) the .ci/run of commit bcf738d took 24 minutes and 159.2
+       CPU-min, threshold 44.1 and top 101.0.
    * - R12
      - A fixed no-tone offset moves the trip by 0.37 to 1.53 dB with tone level and temperature.
      - serious
@@ -283,9 +289,13 @@ those blocks, so only the ones that bear on CI's runs are listed here.
      - serious
      - The CPU comes from the bench first: xtrtol=7 and KLU, a 48 ps step with the tone pre-warped,
        and route windows that follow the end of the calibration, so a top run at tt takes about
-       3.5 CPU-minutes in place of 15.7. The sequential stop, the faster chain and the retimed
-       window stay with the calibration's own change, inside the same budget.
-     - .ci/run's CPU table (CI_RUN_CPU). Counting is not built yet.
+       3.9 CPU-minutes in place of 15.7 when run alone. The sequential stop, the faster chain and
+       the retimed window stay with the calibration's own change, inside the same budget.
+     - .ci/run's CPU table: the .ci/run of commit bcf738d (2026-12-24, 8 cores) took 24 minutes
+       and 159.2 CPU-minutes of ngspice (top 101.0 for 20 runs, threshold 44.1 for 34), about 6
+       percent over the 150 CPU-minute aim, and the same decks took 135.9 CPU-minutes on the
+       machine of an earlier .ci/run (55caa82). Counting is not built yet, so this stays open
+       for the calibration's own change.
    * - V6
      - With xtrtol=7 the top bench's decisions moved with the step: at 48 ps codes 1 and 4 flipped
        and code 2 was applied (20.43 dB).

@@ -63,7 +63,7 @@ A calibration takes at most 5.0 us at 10 MHz from bias_en to cal_done: eight cyc
 
 The RF rows run on the drawn core: sw_core is laid out by layout/sw_core.py, extracted by Magic with C only and its straps and ground returns kept as kit metal resistors (doc/layout.md), and that netlist stands in for its schematic in every bench. The coils, sections, gate driver and calibration analog are not drawn and run from their SPICE netlists, and the threshold and no-tone benches hold no core at all. In the table, "extracted" marks a row whose bench holds the extracted core and "schematic" a row on SPICE netlists only. Note that signoff's own table says "on the schematic" for every row, while its notes list the cells it took from SPICE (every cell but sw_core). The schematic sw_core alone is no longer an RF view, because the ring is tuned to the drawn wiring (design review D2).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit 0e12435 (2026-12-23), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit bcf738d (2026-12-24), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
 
 | Row | Figure | Limit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -75,12 +75,12 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C)
 | rx_iso_untrimmed | top.iso_untrimmed_db | printed | extracted | 22.12 | 14.44 | 13.98 | 22.94 | printed |
 | tx_compression | compression.comp20_db | at most 1.0 dB | extracted | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
 | switch_time | switching.settle_ns | at most 50 ns | extracted | 7.37 | 6.56 | 7.78 | 7.78 | met |
-| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 60.06 | | | | met |
+| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 60.00 | | | | met |
 | cal_threshold | threshold.error_db, 30 samples at tt | -1.5 to 1.5 dB | schematic | -1.375 to +2.125 | | | | missed in 1 of 30 (pending) |
-| cal_threshold_nominal | threshold.error_db, mismatch off | -1.5 to 1.5 dB | schematic | -0.125 | -0.125 to +0.125 | +0.375 to +0.625 | -0.125 | met |
+| cal_threshold_nominal | threshold.error_db, mismatch off | -1.5 to 1.5 dB | schematic | -0.125 | +0.125 | +0.625 to +0.875 | -0.125 | met |
 | no_tone_cal_err | no_tone.check_fail, 16 samples | at least 1 | schematic | 16 of 16 | 14 of 16 | 15 of 16 | 15 of 16 | missed in 4 of 64 (pending) |
-| function_typical | top.route_db, tt only | at least -3.0 dB | extracted | -2.275 | | | | met |
-| function | top.route_db | at least -3.0 dB | extracted | -2.275 | -2.449 | -2.526 | -2.197 | met |
+| function_typical | top.route_db, tt only | at least -3.0 dB | extracted | -2.276 | | | | met |
+| function | top.route_db | at least -3.0 dB | extracted | -2.276 | -2.438 | -2.507 | -2.208 | met |
 | model_agreement | model.iso_error_db | at most 2.0 dB | model | 0.532 | 0.814 | 0.663 | 0.255 | met |
 | logic_failures | logic.failures | 0 | RTL against a model of the analog | 0 | | | | met |
 | logic_reset_unknowns | logic.reset_unknowns | 0 | RTL and gate netlist | 0 | | | | met |
@@ -90,7 +90,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C)
 | p1db_24dbm (stretch) | compression.comp24_db | at most 1.0 dB | extracted | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met |
 | rx_iso_28db (stretch) | top.iso_db, tt only | at least 28 dB | extracted | 26.02 | | | | missed |
 
-The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only, and is 48.56 uA of analog supply current from the calibration transient plus 11.50 uA of logic current from OpenSTA's report_power on the synthesized cal_fsm with the activity of the same calibration replayed in Icarus. The routed block would add about 9.5 uA to that (doc/notes/logic-current-clock-tree.md). The model row sets the Verilog-A model (ip/sw_unit.va, compiled by OpenVAF) against the transistors with the extracted core at every code, with its on-resistance and off-state values taken from runs of that core at the same corner, and its worst code is the deepest null at each corner (3, 2, 2 and 5). The logic bench checks cal_fsm's applied code and flags against the calibration rule over 5212 cases of a model of the ring, detectors and comparator, with fixed seeds, and the reset test finds no unknown output on the RTL or the gate netlist. The flow rows come from the stock OpenROAD flow for sky130hd (flow/run.sh) and OpenSTA at ss_100C_1v60 and ff_n40C_1v95. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run:
+The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only, and is 48.54 uA of analog supply current from the calibration transient plus 11.47 uA of logic current from OpenSTA's report_power on the synthesized cal_fsm with the activity of the same calibration replayed in Icarus. The routed block would add about 9.5 uA to that (doc/notes/logic-current-clock-tree.md). The model row sets the Verilog-A model (ip/sw_unit.va, compiled by OpenVAF) against the transistors with the extracted core at every code, with its on-resistance and off-state values taken from runs of that core at the same corner, and its worst code is the deepest null at each corner (3, 2, 2 and 5). The logic bench checks cal_fsm's applied code and flags against the calibration rule over 5212 cases of a model of the ring, detectors and comparator, with fixed seeds, and the reset test finds no unknown output on the RTL or the gate netlist. The flow rows come from the stock OpenROAD flow for sky130hd (flow/run.sh) and OpenSTA at ss_100C_1v60 and ff_n40C_1v95. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run:
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -109,10 +109,10 @@ What the top bench saw at each corner (the passing run of codes and the applied 
 |---|---|---|---|---|
 | tt | 2 to 4 | 3 | 3 | 26.02 dB |
 | ss_cold | 1 to 3 | 2 | 2 | 27.12 dB |
-| ss_hot | 1 to 2, pair comparison kept 2 | 2 | 2 | 25.53 dB |
+| ss_hot | 1 to 3 | 2 | 2 | 25.53 dB |
 | ff_hot | 4 to 6 | 5 | 5 | 25.93 dB |
 
-Every one of the 16 mismatch samples at tt passed its tone check and applied code 3 with cal_done. The spread table (doc/spread-table.md, `make spread`) predicts the same codes from linear runs over the four corners and eleven single factors and crossings, and keeps a failing code on each side of the run with the trip moved 1.5 dB either way. The RF benches at the crossings are in doc/crossings.md (`make crossings`) and the calibration blocks' in doc/crossings-calibration.md. No bench stopped working and no row was missed there. The receive loss by element is in doc/loss-breakdown.md (`make breakdown`).
+Every one of the 16 mismatch samples at tt passed its tone check and applied code 3 with cal_done. At ss_hot code 3 passed by 5.4 mV at the latch inputs, the smallest margin of any decision, where the run of 0e12435 failed it: its v(tx)/v(rx) is 24.09 dB at 2.45 GHz, on the trip, and falls by about 0.77 dB for every 10 MHz, and that run judged the ring up to 28 MHz high (doc/notes/top-step-frequency-warp.md). The applied code is 2 either way. The spread table (doc/spread-table.md, `make spread`) predicts the same applied codes from linear runs over the four corners and eleven single factors and crossings, and keeps a failing code on each side of the run with the trip moved 1.5 dB either way. It judges -20 log |S32| against the trip, though, while the detectors compare v(tx) with v(rx), which is 0.4 to 2.3 dB higher, so its runs at ss_cold and ss_hot are a code shorter than the top bench's. That is open in signoff/pending (spread_detector_ratio, doc/notes/spread-detector-ratio.md). The RF benches at the crossings are in doc/crossings.md (`make crossings`) and the calibration blocks' in doc/crossings-calibration.md. No bench stopped working and no row was missed there. The receive loss by element is in doc/loss-breakdown.md (`make breakdown`).
 
 The two calibration rows that still miss come from one cause. The detectors are auto-zeroed at the detector and the preamp's offset is stored, but the offset of the second stage and of the StrongARM latch, after the storage capacitors, is left. It moves one trip sample by 2.1 dB at -3 dBm and lets 4 of 64 samples pass the tone check with no tone. Three attempts are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. The third, a second offset storage ahead of the latch, fixed both rows' worst samples but made the second stage slow enough to move the nominal trip at ss_hot to -1.875 dB, so it was not kept. A noise estimate of the same chain (`make noise`, an estimate from .noise since ngspice has no periodic noise analysis) puts the trip's rms error at 2.25 dB at -3 dBm and 1.13 dB at 0 dBm at tt, and 2.63 and 1.32 dB at ss_hot, which the silent transients of the threshold and no-tone benches do not show. Its three sigma of 3.4 to 7.9 dB is far outside the 1.5 dB of cal_threshold, so the decisions are noise-limited as well. This is open in signoff/pending (calibration_decision_noise) with no fix yet (doc/notes/cal-decision-noise.md).
 
@@ -136,7 +136,22 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit 0e12435 on a clean clone (2026-12-23) took 50 minutes and 380 CPU-minutes of ngspice: top 301 (20 runs of each of its two decks), threshold 64 (34 runs) and its planted fault's copy 7.4 (the four nominal corners), switching 3.1, compression 1.9, no_tone 1.6, model 0.3 and sparam_tx 0.1. The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench a few seconds of Icarus. That is well over the 30 minutes CI aims at. A top run takes about 19 CPU-minutes, almost all of it the calibration transient, whose step is set by the 2.45 GHz tone over up to 5 us of calibration. The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit bcf738d on a clean clone (2026-12-24) took 24 minutes of wall time and 159.2 CPU-minutes of ngspice, in this CPU table (each bench's ngspice processes, sampled):
+
+| Bench | ngspice runs | CPU-minutes |
+|---|---|---|
+| top (20 runs of two decks) | 40 | 101.0 |
+| threshold | 34 | 44.1 |
+| threshold_copy (the divider fault's copy) | 4 | 4.5 |
+| switching | 4 | 3.9 |
+| compression | 4 | 2.6 |
+| no_tone | 64 | 2.6 |
+| model | 12 | 0.5 |
+| sparam_tx | 4 | 0.1 |
+| core_copy | 6 | 0.0 |
+| all | 172 | 159.2 |
+
+The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench a few seconds of Icarus. The sum is about 6 percent over the 150 CPU-minutes that CI aims at. What holds it up is the top bench's 20 calibration transients, 4.4 to 5.4 CPU-minutes each with eight at once, and the threshold bench's 34 transients of 1.1 to 1.5 CPU-minutes. The same decks summed to 135.9 CPU-minutes (top 84.2, threshold 38.6, 21 minutes of wall time) in a .ci/run of commit 55caa82 a few hours earlier, on the machine of an earlier session of the same kind, so machines differ by about a sixth here. The two commits' decks differ only in the top bench writing out its steps for arbmeas/top.py to check. At 159 CPU-minutes CI needs about 80 minutes of ngspice on 2 cores, or about 100 minutes of wall time on 8 cores four times slower, and its longest run stays far inside the top bench's 40-minute time-out. Before this the same rows took 380 CPU-minutes (commit 0e12435, 50 minutes on 8 cores). The cut comes from the top bench's solver options (xtrtol=7 and KLU), its 48 ps step with the tone pre-warped, route windows that follow the end of the calibration, and the threshold bench's 80 ps step, each of which moved no decision at tt against half its step in the step study (doc/step-convergence.md, `make step-convergence`). At ss_hot and ss_cold the threshold bench's nominal trip moves by one search decision (0.25 dB) between 80, 40 and 20 ps, which stays open in signoff/pending (threshold_step_spread). The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
 
 The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). So are the records that are too long for CI:
 

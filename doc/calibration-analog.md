@@ -56,6 +56,8 @@ All runs were made on 2026-12-23 on the schematic, with the circuits of commit 0
 
 Every threshold sample passed its tone check with the tone present and gave the same decision after a level 10 dB above the trip and after one 10 dB below it.
 
+These runs used a 40 ps step. The threshold bench now runs at 80 ps, and the .ci/run of commit bcf738d (2026-12-24) gave the same cal_threshold figures at tt at -3 dBm (-1.375 to +2.125 dB, sample 11 out) and -0.625 to +0.875 dB at 0 dBm, while cal_threshold_nominal read -0.125 dB at tt and ff_hot, +0.125 dB at ss_cold and +0.625 to +0.875 dB at ss_hot. That is one search decision away from the 40 ps figures at the slow corners, inside the spread that the step alone gives (doc/step-convergence.md).
+
 A top run took 16 CPU-minutes for the nominal draw (16 min 7 s of user time for `signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`), and the 17 runs of the mismatch command above took 266 CPU-minutes. The top's codes follow the trim bank and tanks of this commit, so the figures above judge the calibration and not the RF.
 
 ## Noise estimate

@@ -116,7 +116,7 @@ Rows judged at fewer corners leave the other corners empty. signoff's own report
 <!-- results begin -->
 <!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->
 
-Run: `bash .ci/run` at commit 0e12435 on 2026-12-23, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
+Run: `bash .ci/run` at commit bcf738d on 2026-12-24, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
 
 | Row | Parameter | Limit | Unit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -128,10 +128,10 @@ Run: `bash .ci/run` at commit 0e12435 on 2026-12-23, read from the signoff repor
 | rx_iso_untrimmed | receive-mode isolation at the reset code, before calibration; printed | no limit | dB | extracted core | 22.12 | 14.44 | 13.98 | 22.94 | printed (stretch) |
 | tx_compression | TX to ANT gain compression at 2.45 GHz, 20 dBm input against a small level | at most 1 | dB | extracted core | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
 | switch_time | control edge to the RF envelope of the path turned on within 1 dB of final, worst of both edges | at most 50 | ns | extracted core | 7.373 | 6.557 | 7.781 | 7.781 | met |
-| cal_current | supply current while calibrating, analog blocks from the transient plus the logic from its synthesized netlist (budget sum about 50 uA) | at most 100 | uA | extracted core | 60.06 |  |  |  | met |
+| cal_current | supply current while calibrating, analog blocks from the transient plus the logic from its synthesized netlist (budget sum about 50 uA) | at most 100 | uA | extracted core | 60.00 |  |  |  | met |
 | cal_threshold | detector and comparator trip level (rx leakage against the tone at tx) from its nominal, untrimmed, every fixed-seed mismatch sample | at least -1.5, at most 1.5 | dB | schematic | -1.375 to 2.125 (30 samples) |  |  |  | missed |
-| function_typical | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.275 |  |  |  | met |
-| function | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.275 | -2.449 | -2.526 | -2.197 | met |
+| function_typical | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.276 |  |  |  | met |
+| function | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.276 | -2.438 | -2.507 | -2.208 | met |
 | model_agreement | Verilog-A model against transistors, receive-mode isolation at 2.45 GHz, worst magnitude over the eight codes | at most 2 | dB | model | 0.5316 | 0.814 | 0.6633 | 0.2549 | met |
 | logic_failures | failed checks of the self-checking calibration bench | at most 0 |  | model | 0 |  |  |  | met |
 | logic_reset_unknowns | outputs unknown after reset | at most 0 |  | RTL and gate netlist | 0 |  |  |  | met |
@@ -140,17 +140,17 @@ Run: `bash .ci/run` at commit 0e12435 on 2026-12-23, read from the signoff repor
 | flow_hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | 0.2314 |  |  |  | met |
 | p1db_24dbm | TX to ANT gain compression at 2.45 GHz and 24 dBm input (an input P1dB of 24 dBm) | at most 1 | dB | extracted core | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met (stretch) |
 | rx_iso_28db | receive-mode isolation after calibration at the typical corner | at least 28 | dB | extracted core | 26.02 |  |  |  | missed (stretch) |
-| cal_threshold_nominal | detector and comparator trip level from its nominal with mismatch off, at every corner | at least -1.5, at most 1.5 | dB | schematic | -0.125 | -0.125 to 0.125 | 0.375 to 0.625 | -0.125 | met |
+| cal_threshold_nominal | detector and comparator trip level from its nominal with mismatch off, at every corner | at least -1.5, at most 1.5 | dB | schematic | -0.125 | 0.125 | 0.625 to 0.875 | -0.125 | met |
 | no_tone_cal_err | tone-check decision with nothing at tx or rx, 1 for fail, which makes cal_fsm end in cal_err with the previous code kept | at least 1 |  | schematic | 16 of 16 at 1 | 14 of 16 at 1 | 15 of 16 at 1 | 15 of 16 at 1 | missed |
 
 Calibration of the top bench at each corner (0 dBm tone at 2.45 GHz, nominal draw):
 
 | Corner | Tone check | Passing codes | Applied code | Outcome | Duration (us) | Analog current (uA) | Logic current (uA) | Isolation at the applied code (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | passed | 2 to 4 | 3 | cal_done | 4.10 | 48.56 | 11.50 | 26.02 |
-| ss_cold | passed | 1 to 3 | 2 | cal_done | 4.10 | 34.90 | 11.49 | 27.12 |
-| ss_hot | passed | 1 to 2, 2 leaked less than 1 | 2 | cal_done | 5.00 | 37.24 | 11.44 | 25.53 |
-| ff_hot | passed | 4 to 6 | 5 | cal_done | 4.10 | 68.67 | 11.44 | 25.93 |
+| tt | passed | 2 to 4 | 3 | cal_done | 4.10 | 48.54 | 11.47 | 26.02 |
+| ss_cold | passed | 1 to 3 | 2 | cal_done | 4.10 | 34.88 | 11.45 | 27.12 |
+| ss_hot | passed | 1 to 3 | 2 | cal_done | 4.10 | 37.10 | 11.45 | 25.53 |
+| ff_hot | passed | 4 to 6 | 5 | cal_done | 4.10 | 68.68 | 11.47 | 25.93 |
 
 The drawn core's own configuration (signoff/sw_core.toml) is judged at tt, ss_hot, ff_cold and ended SIGNOFF PASS. DRC: pass (no violation). LVS: pass (223 devices and 9 ports match).
 
@@ -163,7 +163,7 @@ The trip rows (cal_threshold and cal_threshold_nominal) give the trip's error in
 
 ## Plots
 
-The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit c152e31, whose circuits and RF benches are those of the results run (0e12435). The calibration trace comes from the top run at tt of the results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
+The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit c152e31, whose circuits and RF benches are those of the results run (bcf738d; the RF benches differ from c152e31 only in comments). The calibration trace comes from the top run at tt of the results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
 
 ![Transmit mode](img/sparam_tx.png)
 
@@ -191,4 +191,4 @@ Neither view reaches its 1 dB compression point below the 24 dBm stretch row. Th
 
 ![Calibration](img/calibration.png)
 
-*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it, on the extracted core with cal_fsm in d_cosim. Codes 2 to 4 pass and code 3 is applied with cal_done. Run: the top bench at tt with the nominal draw, in the `signoff run signoff/arbringswitch.toml` of `bash .ci/run`, 2026-12-23, commit 0e12435.*
+*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it, on the extracted core with cal_fsm in d_cosim. Codes 2 to 4 pass and code 3 is applied with cal_done, 4.10 us after bias_en. Run: the top bench at tt with the nominal draw, in the `signoff run signoff/arbringswitch.toml` of `bash .ci/run`, 2026-12-24, commit bcf738d.*

@@ -19,7 +19,7 @@ Pre-warped, the rejection at 48 ps is within 0.005 dB of that at 6 ps. The AC ru
 
 ## Kept steps
 
-All runs below come from `make step-convergence` on 2026-12-24 at commit 8d3e36b, at tt with the nominal draw, on the machine that ran CI. CPU is that of each run and its children, with four runs side by side.
+All runs below come from `make step-convergence` on 2026-12-24 at commit 8d3e36b, at tt with the nominal draw, on the machine that ran the .ci/run of commit 55caa82. CPU is that of each run and its children, with four runs side by side.
 
 | Bench | Kept step | CPU | Half step | CPU | Decisions at half the step | Figures, kept / half |
 |---|---|---|---|---|---|---|
@@ -62,6 +62,23 @@ The half-step test passes at 80 ps, but finer steps do not all agree with it. Co
 | 10 ps, gear | 1e-4 | -0.125 | -0.625 | -2.48 | +52.00 | -18.08 | 6.4 min |
 
 Nine of the twelve runs find the trip at -0.125 dB at both tones, and the others lie within two search steps of it (0.5 dB). At 80 ps and reltol=1e-4 the error control held the step near 63 ps, so that row is not a run at 80 ps. Two things are not converged. First, the latch inputs' slope against leakage: 2 dB more leakage gives about 26 mV from 20 to 80 ps but 50 to 64 mV at 5 and 10 ps, while the level-0 margins stay within a few millivolts, so the chain's gain changes with the step while its zero crossing barely does. Near the trip both detectors see nearly equal amplitudes, which would cancel an error that scales with amplitude. Second, single decisions at 20 ps (reltol=1e-3) and at 10 ps (reltol=1e-4, both methods) fall on the other side. The detector outputs of short copies at 10 and 20 ps showed the same gate ripple (13.5 mV peak to peak) but hold nodes 0.15 to 0.27 mV apart once the taps go live, so the tone's charge balance on the detectors' nonlinear gate capacitance, integrated at each step, is the likely seat. This was not run down further, and it stays open in signoff/pending (threshold_step_spread). The 80 ps step is kept because it passes the half-step test and agrees with most finer runs, and because nothing finer that CI can afford would remove the spread.
+
+## The threshold bench at the other corners
+
+The .ci/run of commit bcf738d (2026-12-24) ran the threshold bench at 80 ps at every corner, and its nominal trip at the slow corners came out one search decision away from the runs at 40 ps that came before it. The same deck was then run at 40 ps (`signoff sim benches/convergence.toml threshold_half --corner ss_hot,ss_cold,ff_hot --samples 0`) and, in a scratch copy with only the step changed, at 20 ps (`signoff sim signoff/arbringswitch.toml threshold --corner ss_hot,ss_cold --samples 0`), both on 2026-12-24 with the circuits of bcf738d. Trip error in dB, worse of -3 and 0 dBm, with the range of the two tones:
+
+| Corner | 80 ps (CI) | 40 ps | 20 ps |
+|---|---|---|---|
+| tt | -0.125 | -0.125 | +0.125 to +0.375 (earlier table) |
+| ss_cold | +0.125 | -0.125 to +0.125 | -0.375 to -0.125 |
+| ss_hot | +0.625 to +0.875 | +0.375 to +0.625 | +0.375 to +0.625 |
+| ff_hot | -0.125 | -0.125 | not run |
+
+So at ss_hot both tones' last decision moves between 80 and 40 ps and holds at 20 ps, and at ss_cold one tone's last decision moves at each halving. Every one of these moves is a single search decision (0.25 dB), of the same kind as the spread at tt above, and the row keeps at least 0.6 dB of room at every step. The 80 ps step stays: 40 ps does not pass the half-step test at ss_cold either, and the threshold's 34 runs would take about 88 CPU-minutes at 40 ps in place of 44. The spread stays open in signoff/pending (threshold_step_spread).
+
+## CPU of the kept steps in CI
+
+In the .ci/run of commit bcf738d (2026-12-24, 8 cores, eight runs at once) a top run took 4.4 to 5.4 CPU-minutes (tt 5.0, ss_cold 5.2, ss_hot 5.2, ff_hot 5.0), a threshold run 1.1 to 1.5, a switching run about 1.0 and a compression run 0.65. The top and threshold runs took 1.2 to 1.3 times what they took in the table above (four at once, in an earlier session), and the switching and compression runs about the same.
 
 ## Co-simulation from a path with capitals
 
