@@ -218,7 +218,8 @@ Review of the revision after the first cut
        964 ns at ss_cold). The threshold's 34 runs took 64 CPU-min and its fault's copy 7.4, but the
        20 top runs took 301, so CI took 50 minutes (commit 0e12435), well over its 30-minute aim.
        After the step study (V2, V6) the .ci/run of commit bcf738d took 24 minutes and 159.2
-       CPU-min, threshold 44.1 and top 101.0.
+       CPU-min, threshold 44.1 and top 101.0, and that of 7ecb3ec (documentation only over it)
+       22.6 minutes and 139.0 CPU-min, threshold 39.8 and top 85.7, with the same figures.
    * - R12
      - A fixed no-tone offset moves the trip by 0.37 to 1.53 dB with tone level and temperature.
      - serious
@@ -294,7 +295,8 @@ those blocks, so only the ones that bear on CI's runs are listed here.
      - .ci/run's CPU table: the .ci/run of commit bcf738d (2026-12-24, 8 cores) took 24 minutes
        and 159.2 CPU-minutes of ngspice (top 101.0 for 20 runs, threshold 44.1 for 34), about 6
        percent over the 150 CPU-minute aim, and the same decks took 135.9 CPU-minutes on the
-       machine of an earlier .ci/run (55caa82). Counting is not built yet, so this stays open
+       machine of an earlier .ci/run (55caa82) and 139.0 in the .ci/run of 7ecb3ec
+       (documentation only over bcf738d, same figures). Counting is not built yet, so this stays open
        for the calibration's own change.
    * - V6
      - With xtrtol=7 the top bench's decisions moved with the step: at 48 ps codes 1 and 4 flipped

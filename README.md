@@ -63,7 +63,7 @@ A calibration takes at most 5.0 us at 10 MHz from bias_en to cal_done: eight cyc
 
 The RF rows run on the drawn core: sw_core is laid out by layout/sw_core.py, extracted by Magic with C only and its straps and ground returns kept as kit metal resistors (doc/layout.md), and that netlist stands in for its schematic in every bench. The coils, sections, gate driver and calibration analog are not drawn and run from their SPICE netlists, and the threshold and no-tone benches hold no core at all. In the table, "extracted" marks a row whose bench holds the extracted core and "schematic" a row on SPICE netlists only. Note that signoff's own table says "on the schematic" for every row, while its notes list the cells it took from SPICE (every cell but sw_core). The schematic sw_core alone is no longer an RF view, because the ring is tuned to the drawn wiring (design review D2).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit bcf738d (2026-12-24), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit 7ecb3ec (2026-12-24), which ended SIGNOFF OPEN with every failed item on the pending list; the run of its parent bcf738d (same circuits and benches) printed the same figures. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
 
 | Row | Figure | Limit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -136,22 +136,22 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit bcf738d on a clean clone (2026-12-24) took 24 minutes of wall time and 159.2 CPU-minutes of ngspice, in this CPU table (each bench's ngspice processes, sampled):
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit bcf738d on a clean clone (2026-12-24) took 24 minutes of wall time and 159.2 CPU-minutes of ngspice, and its run of commit 7ecb3ec (which changes only documentation over bcf738d) on a clean clone later the same day took 22.6 minutes and 139.0 CPU-minutes, with every figure of the results table the same to the last printed digit. Their CPU tables (each bench's ngspice processes, sampled):
 
-| Bench | ngspice runs | CPU-minutes |
-|---|---|---|
-| top (20 runs of two decks) | 40 | 101.0 |
-| threshold | 34 | 44.1 |
-| threshold_copy (the divider fault's copy) | 4 | 4.5 |
-| switching | 4 | 3.9 |
-| compression | 4 | 2.6 |
-| no_tone | 64 | 2.6 |
-| model | 12 | 0.5 |
-| sparam_tx | 4 | 0.1 |
-| core_copy | 6 | 0.0 |
-| all | 172 | 159.2 |
+| Bench | ngspice runs | CPU-minutes, bcf738d | CPU-minutes, 7ecb3ec |
+|---|---|---|---|
+| top (20 runs of two decks) | 40 | 101.0 | 85.7 |
+| threshold | 34 | 44.1 | 39.8 |
+| threshold_copy (the divider fault's copy) | 4 | 4.5 | 4.5 |
+| switching | 4 | 3.9 | 4.1 |
+| compression | 4 | 2.6 | 2.3 |
+| no_tone | 64 | 2.6 | 2.0 |
+| model | 12 | 0.5 | 0.5 |
+| sparam_tx | 4 | 0.1 | 0.1 |
+| core_copy | 6 | 0.0 | 0.0 |
+| all | 172 | 159.2 | 139.0 |
 
-The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench a few seconds of Icarus. The sum is about 6 percent over the 150 CPU-minutes that CI aims at. What holds it up is the top bench's 20 calibration transients, 4.4 to 5.4 CPU-minutes each with eight at once, and the threshold bench's 34 transients of 1.1 to 1.5 CPU-minutes. The same decks summed to 135.9 CPU-minutes (top 84.2, threshold 38.6, 21 minutes of wall time) in a .ci/run of commit 55caa82 a few hours earlier, on the machine of an earlier session of the same kind, so machines differ by about a sixth here. The two commits' decks differ only in the top bench writing out its steps for arbmeas/top.py to check. At 159 CPU-minutes CI needs about 80 minutes of ngspice on 2 cores, or about 100 minutes of wall time on 8 cores four times slower, and its longest run stays far inside the top bench's 40-minute time-out. Before this the same rows took 380 CPU-minutes (commit 0e12435, 50 minutes on 8 cores). The cut comes from the top bench's solver options (xtrtol=7 and KLU), its 48 ps step with the tone pre-warped, route windows that follow the end of the calibration, and the threshold bench's 80 ps step, each of which moved no decision at tt against half its step in the step study (doc/step-convergence.md, `make step-convergence`). At ss_hot and ss_cold the threshold bench's nominal trip moves by one search decision (0.25 dB) between 80, 40 and 20 ps, which stays open in signoff/pending (threshold_step_spread). The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
+The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench a few seconds of Icarus. The sum is about 6 percent over the 150 CPU-minutes that CI aims at in bcf738d's run and about 7 percent under it in 7ecb3ec's, with the same decks on machines of the same kind. What holds it up is the top bench's 20 calibration transients, 4.4 to 5.4 CPU-minutes each with eight at once, and the threshold bench's 34 transients of 1.1 to 1.5 CPU-minutes. Nearly the same decks summed to 135.9 CPU-minutes (top 84.2, threshold 38.6, 21 minutes of wall time) in a .ci/run of commit 55caa82 a few hours earlier, on the machine of an earlier session of the same kind, so machines differ by about a sixth here; 55caa82's decks differ from bcf738d's only in the top bench writing out its steps for arbmeas/top.py to check. At 159 CPU-minutes CI needs about 80 minutes of ngspice on 2 cores, or about 100 minutes of wall time on 8 cores four times slower, and its longest run stays far inside the top bench's 40-minute time-out. Before this the same rows took 380 CPU-minutes (commit 0e12435, 50 minutes on 8 cores). The cut comes from the top bench's solver options (xtrtol=7 and KLU), its 48 ps step with the tone pre-warped, route windows that follow the end of the calibration, and the threshold bench's 80 ps step, each of which moved no decision at tt against half its step in the step study (doc/step-convergence.md, `make step-convergence`). At ss_hot and ss_cold the threshold bench's nominal trip moves by one search decision (0.25 dB) between 80, 40 and 20 ps, which stays open in signoff/pending (threshold_step_spread). The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
 
 The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). So are the records that are too long for CI:
 

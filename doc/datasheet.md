@@ -116,7 +116,7 @@ Rows judged at fewer corners leave the other corners empty. signoff's own report
 <!-- results begin -->
 <!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->
 
-Run: `bash .ci/run` at commit bcf738d on 2026-12-24, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
+Run: `bash .ci/run` at commit 7ecb3ec on 2026-12-24, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
 
 | Row | Parameter | Limit | Unit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ The trip rows (cal_threshold and cal_threshold_nominal) give the trip's error in
 
 ## Plots
 
-The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit c152e31, whose circuits and RF benches are those of the results run (bcf738d; the RF benches differ from c152e31 only in comments). The calibration trace comes from the top run at tt of the results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
+The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit c152e31, whose circuits and RF benches are those of the results run (7ecb3ec, which changes only documentation over bcf738d; the RF benches differ from c152e31 only in comments). The calibration trace comes from the top run at tt of the .ci/run of bcf738d, which printed the same figures as the results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
 
 ![Transmit mode](img/sparam_tx.png)
 
