@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arbmeas.top import TopError, read_table, tone_amplitude
+from arbmeas.top import TopError, read_table, seen_frequency, tone_amplitude
 
 TONE_HZ = 2.45e9
 # the transient's window, after the ring has settled from the tone's start
@@ -116,11 +116,6 @@ def read_sources(path):
         if abs(frequency / (math.atan(x) / (math.pi * step * 1e-12)) - 1) > 1e-4:
             raise ConvergenceError(f"{path}: source at {frequency:g} Hz for {step} ps is not pre-warped")
     return sources
-
-
-def seen_frequency(step_s, frequency=TONE_HZ):
-    """The frequency at which a trapezoidal step sees a sampled tone, (2/h) tan(pi f h) / (2 pi)."""
-    return math.tan(math.pi * frequency * step_s) / (math.pi * step_s)
 
 
 def ring(folder):

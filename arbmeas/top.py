@@ -96,7 +96,7 @@ def code_at(table, at, vdd):
     return bits[0] + 2 * bits[1] + 4 * bits[2]
 
 
-def decisions(table, vdd, clock_period=100e-9):
+def decisions(table, vdd, clock_period=CLOCK_PERIOD_S):
     """(kind, code, fails) for every comparator firing, in order.
 
     Kinds follow cal_fsm: the flush at the end of the bias start-up, the tone check
@@ -261,8 +261,9 @@ def average_current(logic, start, stop):
     return current
 
 
-def seen_frequency(step, source):
-    """Frequency at which a trapezoidal step makes a linear network see a sampled source."""
+def seen_frequency(step, source=TONE_HZ):
+    """Frequency at which a trapezoidal step makes a linear network see a sampled source,
+    (2/h) tan(pi f h) / (2 pi); step may be an array."""
     return np.tan(np.pi * source * step) / (np.pi * step)
 
 
