@@ -149,7 +149,7 @@ def sweep_difference(model, core):
 # (c) calibration
 
 def tap_ratio_db(network, frequency):
-    """tx over rx voltage in dB, which the detector pair compares against 20 log(48/3).
+    """tx over rx voltage in dB, which the detector pair compares against 20 log(96/6).
 
     The tone comes from a 50-ohm source at tx and rx is loaded by 50 ohm, so v(tx) is the
     incident wave times (1 + S22) and v(rx) the incident wave times S32.
@@ -524,7 +524,7 @@ def calibration_section(records):
     low, high = min(swings), max(swings)
     lines = ["## Calibration against tone level and frequency", "",
              "Each case runs rtl/cal_fsm.sv in Icarus (benches/model/cal_driver.sv) against a comparator",
-             "that answers from a table. The detector pair compares v(rx) with v(tx) through the 3-of-48",
+             "that answers from a table. The detector pair compares v(rx) with v(tx) through the 6-of-96",
              "divider, so a code fails when the model's tx-to-rx voltage ratio at the tone frequency lies",
              "below the trip, and the pair comparison of an even run fails when the upper code's ratio is",
              "the lower. With a 50-ohm PA and LNA that ratio is |1 + S22| / |S32|. The |1 + S22| term",

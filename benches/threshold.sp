@@ -11,7 +11,7 @@
 * 5 to 8 check the memory at that tone, and 9 to 13 search at 0 dBm. The leakage level
 * moves only while the taps are grounded, as the trim code does.
 
-* nominal trip, tx tone over rx leakage, 20 log(48/3)
+* nominal trip, tx tone over rx leakage, 20 log(96/6)
 .param nominal_db = 24.08
 
 vdd vdd 0 {vdd}

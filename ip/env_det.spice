@@ -3,11 +3,12 @@
 .subckt env_det rx tx enb az gnd_sense live_sense gnd_ref live_ref sense ref vdd vss
 
 * Each input reaches its detector gate through a tap node and a second MIM. The sense tap
-* takes 48 unit MIMs (1 x 1 um, about 2.6 fF each) from rx. The reference tap takes 3 from
-* tx and 45 to ground. Both taps then see equal capacitance, and the trip sits at a rx/tx
-* ratio of 3/48 (24.08 dB) whatever the gate and switch capacitance is.
+* takes 96 unit MIMs (1 x 1 um, about 2.6 fF each) from rx. The reference tap takes 6 from
+* tx and 90 to ground. Both taps then see equal capacitance, and the trip sits at a rx/tx
+* ratio of 6/96 (24.08 dB) whatever the gate and switch capacitance is. 96 units rather
+* than 48 put about half of rx on the detector gate instead of 0.38.
 
-* sense input, 48 units
+* sense input, 96 units
 XCsense1 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense2 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense3 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -56,11 +57,62 @@ XCsense45 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense46 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense47 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCsense48 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense49 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense50 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense51 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense52 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense53 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense54 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense55 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense56 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense57 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense58 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense59 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense60 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense61 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense62 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense63 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense64 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense65 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense66 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense67 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense68 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense69 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense70 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense71 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense72 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense73 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense74 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense75 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense76 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense77 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense78 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense79 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense80 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense81 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense82 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense83 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense84 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense85 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense86 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense87 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense88 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense89 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense90 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense91 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense92 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense93 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense94 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense95 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCsense96 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* reference divider, 3 units from tx and 45 to ground
+* reference divider, 6 units from tx and 90 to ground
 XCtap1 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCtap2 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCtap3 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCtap4 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCtap5 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCtap6 tx tapref sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt1 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt2 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt3 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -106,6 +158,51 @@ XCshunt42 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt43 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt44 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt45 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt46 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt47 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt48 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt49 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt50 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt51 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt52 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt53 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt54 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt55 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt56 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt57 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt58 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt59 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt60 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt61 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt62 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt63 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt64 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt65 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt66 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt67 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt68 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt69 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt70 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt71 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt72 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt73 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt74 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt75 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt76 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt77 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt78 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt79 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt80 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt81 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt82 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt83 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt84 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt85 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt86 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt87 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt88 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt89 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCshunt90 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * tap to gate, 210 fF each, about three times the gate node
 XCgatesense csense gsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
