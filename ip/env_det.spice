@@ -5,8 +5,9 @@
 * Each input reaches its detector gate through a tap node and a second MIM. The sense tap
 * takes 96 unit MIMs (1 x 1 um, about 2.6 fF each) from rx. The reference tap takes 6 from
 * tx and 90 to ground. Both taps then see equal capacitance, and the trip sits at a rx/tx
-* ratio of 6/96 (24.08 dB) whatever the gate and switch capacitance is. 96 units rather
-* than 48 put about half of rx on the detector gate instead of 0.38.
+* ratio of 6/96 (24.08 dB) whatever the gate and switch capacitance is. With 96 units rather
+* than 48 and the larger gate MIMs the detector gate gets 0.53 of rx at 2.45 GHz (0.57 at
+* ss_hot) instead of 0.38.
 
 * sense input, 96 units
 XCsense1 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -204,28 +205,51 @@ XCshunt88 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt89 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt90 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* tap to gate, 210 fF each, about three times the gate node
-XCgatesense csense gsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCgateref cref gref sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* tap to gate, 350 fF each, about 3.4 times the gate node
+XCgatesense csense gsense sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCgateref cref gref sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * tap switches
 * A tap is grounded by a T: shunts at both ends of a series switch. A shunt alone left
 * a quarter of the tone on the gate. Each switch gate is fed through 20k, so the tone that
-* its own capacitance picks up stays off the shared control lines.
+* its own capacitance picks up stays off the switch enables.
 XMgndsense tapsense gsw_sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMsersense tapsense lsw_sense csense vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshuntsense csense gsw_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMgndref tapref gsw_ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMserref tapref lsw_ref cref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshuntref cref gsw_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRgswsense gnd_sense gsw_sense vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRlswsense live_sense lsw_sense vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRgswref gnd_ref gsw_ref vss sky130_fd_pr__res_high_po w=0.35 l=20
-XRlswref live_ref lsw_ref vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRgswsense gnd_sense_en gsw_sense vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRlswsense live_sense_en lsw_sense vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRgswref gnd_ref_en gsw_ref vss sky130_fd_pr__res_high_po w=0.35 l=20
+XRlswref live_ref_en lsw_ref vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRtapsense tapsense vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRtapref tapref vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRcsense csense vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRcref cref vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* switch enables
+* With the bias off every tap switch is off and the taps float, because grounded through its
+* switch the sense tap loads rx with 1.2 mS (2.3 mS at ss_hot) and cost 0.56 dB of receive
+* loss at ss_hot. Floating, it loads rx with 15 fF and 47 uS and costs 0.013 dB. Each live
+* line is the inverse of its ground line, so a ground switch is enabled by not live and a
+* series switch by not ground, and a NOR with enb does each.
+XMgsnorpa gnd_sense_stack live_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgsnorpb gnd_sense_en enb gnd_sense_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgsnorna gnd_sense_en live_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgsnornb gnd_sense_en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMlsnorpa live_sense_stack gnd_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlsnorpb live_sense_en enb live_sense_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlsnorna live_sense_en gnd_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMlsnornb live_sense_en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgrnorpa gnd_ref_stack live_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgrnorpb gnd_ref_en enb gnd_ref_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgrnorna gnd_ref_en live_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMgrnornb gnd_ref_en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMlrnorpa live_ref_stack gnd_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlrnorpb live_ref_en enb live_ref_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMlrnorna live_ref_en gnd_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMlrnornb live_ref_en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-source detectors
 * W/L 80 at about 8 uA stays in weak inversion, where the rectified current is largest.
@@ -283,5 +307,13 @@ Csense sense vss 2f
 Cref ref vss 2f
 Clsense lsense vss 1f
 Clref lref vss 1f
+Cgnd_sense_en gnd_sense_en vss 1f
+Clive_sense_en live_sense_en vss 1f
+Cgnd_ref_en gnd_ref_en vss 1f
+Clive_ref_en live_ref_en vss 1f
+Cgnd_sense_stack gnd_sense_stack vss 0.5f
+Clive_sense_stack live_sense_stack vss 0.5f
+Cgnd_ref_stack gnd_ref_stack vss 0.5f
+Clive_ref_stack live_ref_stack vss 0.5f
 
 .ends env_det

@@ -8,8 +8,10 @@
 * the best ends lie well below the 0.81 pF (S5 at r1) and 0.43 pF (at r2) of the schematic core.
 Xs5 ant r1 vss qwave z0=50 cb=0.51p drawn=0.88
 
-* A pi with z0 = 50 sin(45 deg) carries the 45-degree coil of 2.3 nH.
-Xhalf r1 r2 vss qwave z0=35.36 ca=0.54p cb=0.13p drawn=0.88
+* A pi with z0 = 50 sin(45 deg) carries the 45-degree coil of 2.3 nH. Its r2 end gives up
+* 16 fF to the detector's sense tap, which floats outside a calibration (15 fF at tt, 17 fF at
+* ss_hot). Receive loss hardly moves with this end, about 0.01 dB for 60 fF.
+Xhalf r1 r2 vss qwave z0=35.36 ca=0.54p cb=0.112p drawn=0.88
 
 * rx pad route estimate
 Rroute r2 rx 0.2
