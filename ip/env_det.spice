@@ -7,7 +7,7 @@
 * tx and 90 to ground. Both taps then see equal capacitance, and the trip sits at a rx/tx
 * ratio of 6/96 (24.08 dB) whatever the gate and switch capacitance is. With 96 units rather
 * than 48 and the larger gate MIMs the detector gate gets 0.53 of rx at 2.45 GHz (0.57 at
-* ss_hot) instead of 0.38.
+* ss_hot, 0.48 at ff_hot where the MIMs are low) instead of 0.38.
 
 * sense input, 96 units
 XCsense1 rx tapsense sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -206,6 +206,8 @@ XCshunt89 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 XCshunt90 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * tap to gate, 350 fF each, about 3.4 times the gate node
+* 10 by 10 um left 0.48 of rx on the gate at tt. A larger MIM than 13 by 13 um would slow the
+* gate's 5k pole in the auto-zero loop toward the loop's own 4 ns.
 XCgatesense csense gsense sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XCgateref cref gref sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
@@ -231,7 +233,7 @@ XRcref cref vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 * switch enables
 * With the bias off every tap switch is off and the taps float, because grounded through its
 * switch the sense tap loads rx with 1.2 mS (2.3 mS at ss_hot) and cost 0.56 dB of receive
-* loss at ss_hot. Floating, it loads rx with 15 fF and 47 uS and costs 0.013 dB. Each live
+* loss at ss_hot. Floating, it loads rx with 15 fF and 47 uS and costs 0.011 dB. Each live
 * line is the inverse of its ground line, so a ground switch is enabled by not live and a
 * series switch by not ground, and a NOR with enb does each.
 XMgsnorpa gnd_sense_stack live_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -10,7 +10,7 @@ Xs5 ant r1 vss qwave z0=50 cb=0.51p drawn=0.88
 
 * A pi with z0 = 50 sin(45 deg) carries the 45-degree coil of 2.3 nH. Its r2 end gives up
 * 16 fF to the detector's sense tap, which floats outside a calibration (15 fF at tt, 17 fF at
-* ss_hot). Receive loss hardly moves with this end, about 0.01 dB for 60 fF.
+* ss_hot). Receive loss hardly moves with this end, under 0.02 dB for 60 fF.
 Xhalf r1 r2 vss qwave z0=35.36 ca=0.54p cb=0.112p drawn=0.88
 
 * rx pad route estimate
