@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise step-convergence clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise step-convergence ring-table clean
 
 all: logic
 
@@ -150,6 +150,24 @@ breakdown: layout
 	$(PYTHON) -m arbmeas.loss_breakdown build/breakdown/spec/sparam_rx/$(BREAKDOWN_CORNER) \
 		--code $(BREAKDOWN_CODE) --case $(BREAKDOWN_CORNER) --date $$(date -u +%F) \
 		--command "make breakdown" --output doc/loss-breakdown.md
+
+# per-code ring table of the logic bench's yield mode: sparam_rx on the extracted core at the four
+# corners and every crossing of benches/crossings.toml (about 2 CPU-minutes a corner)
+RING_CORNERS := tt ss_cold ss_hot ff_hot
+RING_CROSSINGS := tt_mim_high tt_mim_low ss_nominal_mim ff_nominal_mim tt_cold tt_hot ff_hot_low_supply \
+	ss_cold_mim_low ss_hot_mim_low ff_hot_mim_high ff_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+ring-table: layout
+	signoff sim $(CONFIG) sparam_rx --corner $(subst $(space),$(comma),$(RING_CORNERS)) --samples 0 \
+		-j $(JOBS) --out build/ring-table/corners
+	signoff sim $(CROSSINGS) sparam_rx --corner $(subst $(space),$(comma),$(RING_CROSSINGS)) --samples 0 \
+		-j $(JOBS) --out build/ring-table/crossings
+	$(PYTHON) -m arbmeas.ring_table --output benches/logic/ring_table.txt \
+		--source "make ring-table, $$(date -u +%F), commit $(REVISION)" \
+		$(foreach corner,$(RING_CORNERS),$(corner)=build/ring-table/corners/spec/sparam_rx/$(corner)) \
+		$(foreach corner,$(RING_CROSSINGS),$(corner)=build/ring-table/crossings/spec/sparam_rx/$(corner))
 
 # noise of the calibration chain at the trip, estimated with .noise at tt and ss_hot, about 1 CPU-minute a corner
 NOISE_CORNERS := tt,ss_hot

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from arbmeas import tone_check
+
 
 class LogicError(ValueError):
     pass
@@ -39,6 +41,20 @@ def calibration(path):
     return failures, cases
 
 
+def calibration_yield(path):
+    """Calibrations under noise that applied a code under 20 dB, at the worst corner of the table."""
+    text = read_log(path)
+    corners = re.findall(r"^yield (\w+): (\d+) calibrations, (\d+) applied a code under", text, re.M)
+    if not corners:
+        raise LogicError(f"{path} gives no corner of the yield")
+    worst = count(text, "yield_low_isolation", path)
+    if worst != max(int(low) for _, _, low in corners):
+        raise LogicError(f"{path}: yield_low_isolation {worst} is not the worst corner's count")
+    for line in re.findall(r"^yield \w+: .*$", text, re.M):
+        print(line)
+    return worst, len(corners)
+
+
 def reset(path):
     """(unknown output bits, outputs away from their reset values) of one reset test."""
     text = read_log(path)
@@ -48,6 +64,14 @@ def reset(path):
 def figures(calibration_log, reset_logs):
     failures, cases = calibration(calibration_log)
     print(f"calibration bench: {cases} cases, {failures} failed")
+    low_isolation, corners = calibration_yield(calibration_log)
+    print(f"yield under noise over {corners} corners and crossings: at most {low_isolation} calibrations "
+          f"a corner applied a code under 20 dB")
+    try:
+        lead, cap = tone_check.rtl_counts(calibration_log)
+        no_tone, refused = tone_check.report(lead, cap)
+    except tone_check.CheckError as error:
+        raise LogicError(str(error)) from error
     unknowns = 0
     for name, path in reset_logs:
         unknown, wrong = reset(path)
@@ -59,7 +83,9 @@ def figures(calibration_log, reset_logs):
         raise LogicError("no reset test given")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
-    return {"failures": failures, "reset_unknowns": unknowns}
+    print(f"yield_low_isolation = {low_isolation}")
+    return {"failures": failures, "reset_unknowns": unknowns, "yield_low_isolation": low_isolation,
+            "check_no_tone_pass": no_tone, "check_tone_refused": refused}
 
 
 def named_log(text):

@@ -22,6 +22,8 @@ RESET_CODE = 4
 # report_power's figures are at the tt Liberty's own supply
 LIBERTY_VDD = 1.8
 LOGIC_INPUTS = ["clk", "rst_n", "cal_start", "tx_en", "cmp_out"]
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "cal_fsm.sv"
+COUNT_NAMES = ("LEAD", "CAP", "CHECK_LEAD", "CHECK_CAP")
 
 
 class TopError(ValueError):
@@ -154,29 +156,86 @@ def longest_run(passes):
     return first, last, first + (last - first) // 2
 
 
-def expected_code(fired, kept=RESET_CODE):
+def vote_counts(path=RTL):
+    """cal_fsm's lead and cap for codes and pairs, and for the tone check, from its parameters."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TopError(f"cannot read {path}: {error}") from error
+    counts = {}
+    for name in COUNT_NAMES:
+        found = re.findall(rf"^\s*parameter int {name} = (\d+)", text, re.M)
+        if len(found) != 1:
+            raise TopError(f"{path} should set {name} once")
+        counts[name] = int(found[0])
+    return counts
+
+
+def counted(fails, lead, cap, what):
+    """The decision of a run of firings (1 for fail), which must stop exactly where cal_fsm's
+    counting stops: a lead of `lead` either way or `cap` firings, a cap without a lead failing."""
+    margin = 0
+    for number, fail in enumerate(fails, 1):
+        margin += 1 if fail else -1
+        if margin <= -lead or margin >= lead or number == cap:
+            if number != len(fails):
+                raise TopError(f"{what} fired {len(fails)} times, its count ended at {number}")
+            return margin > -lead
+    raise TopError(f"{what} stopped after {len(fails)} firings with no lead of {lead} and under the cap of {cap}")
+
+
+def expected_code(fired, kept=RESET_CODE, counts=None):
     """The code and flag that cal_fsm's rule gives for a list of firings.
 
-    Checks the order of the firings on the way: flush, tone check, codes 0 to 7,
-    and the pair comparison exactly when the longest run is even.
+    Checks the order and the counts of the firings on the way: a flush, the counted tone
+    check, each code from 0 counted until the sweep ends (at code 7, or after a failing code
+    when the codes above it cannot make a longer run), and counted pair votes exactly when
+    the longest run is even.
     """
+    counts = vote_counts() if counts is None else counts
+    lead, cap = counts["LEAD"], counts["CAP"]
     kinds = [kind for kind, _, _ in fired]
-    if kinds[:2] != ["flush", "check"]:
-        raise TopError(f"firings start {kinds[:2]}, not a flush and a tone check")
-    if fired[1][2]:
-        print("tone check fails, so the logic keeps its code")
-        if len(fired) != 2:
+    if not kinds or kinds[0] != "flush":
+        raise TopError(f"firings start {kinds[:1]}, not a flush")
+    checks = 1
+    while checks < len(fired) and kinds[checks] == "check":
+        checks += 1
+    check_fails = counted([fail for _, _, fail in fired[1:checks]], counts["CHECK_LEAD"], counts["CHECK_CAP"],
+                          "the tone check")
+    if check_fails:
+        print(f"tone check fails after {checks - 1} firings, so the logic keeps its code")
+        if len(fired) != checks:
             raise TopError("the comparator fired again after a failed tone check")
         return kept, False
-    print("tone check passes")
+    print(f"tone check passes after {checks - 1} firings")
 
-    sweep = fired[2:10]
-    if [kind for kind, _, _ in sweep] != ["code"] * 8 or [code for _, code, _ in sweep] != list(range(8)):
-        raise TopError(f"sweep fired at {[(kind, code) for kind, code, _ in sweep]}, not codes 0 to 7")
-    for _, code, fails in sweep:
-        print(f"code {code} {'fails' if fails else 'passes'}")
-    run = longest_run([not fails for _, _, fails in sweep])
-    rest = fired[10:]
+    passes = []
+    index = checks
+    best = current = 0
+    while index < len(fired) and kinds[index] == "code":
+        code = len(passes)
+        votes = []
+        while index < len(fired) and kinds[index] == "code" and fired[index][1] == code:
+            votes.append(fired[index][2])
+            index += 1
+        if not votes:
+            raise TopError(f"sweep fired at code {fired[index][1]} where code {code} was due")
+        fails = counted(votes, lead, cap, f"code {code}")
+        print(f"code {code} {'fails' if fails else 'passes'} after {len(votes)} firings")
+        passes.append(not fails)
+        current = 0 if fails else current + 1
+        best = max(best, current)
+        if code == 7 or (fails and 7 - code <= best):
+            break
+    if not passes:
+        raise TopError("no code was fired after the tone check")
+    last = len(passes) - 1
+    if last < 7 and not (not passes[last] and 7 - last <= best):
+        raise TopError(f"the sweep stopped after code {last}, where a longer run could still come")
+    if len(passes) < 8:
+        print(f"codes above {last} cannot make a longer run and are not fired")
+    run = longest_run(passes + [False] * (8 - len(passes)))
+    rest = fired[index:]
     if run is None:
         print("no passing run with a failing code, so the logic keeps its code")
         if rest:
@@ -190,13 +249,14 @@ def expected_code(fired, kept=RESET_CODE):
             raise TopError("the comparator fired after an odd run")
         return lower, True
 
-    if [(kind, code) for kind, code, _ in rest] != [("live", lower), ("pair", lower + 1)]:
-        raise TopError(f"even run {first} to {last} was followed by {[(k, c) for k, c, _ in rest]}, "
-                       f"not a live firing at {lower} and a decision at {lower + 1}")
-    upper_worse = rest[1][2]
+    pairs = [(kind, code) for kind, code, _ in rest]
+    if len(rest) % 2 or pairs != [("live", lower), ("pair", lower + 1)] * (len(rest) // 2):
+        raise TopError(f"even run {first} to {last} was followed by {pairs}, not live firings at {lower} "
+                       f"each followed by a decision at {lower + 1}")
+    upper_worse = counted([fail for _, _, fail in rest[1::2]], lead, cap, "the pair comparison")
     chosen = lower if upper_worse else lower + 1
-    print(f"passing run from code {first} to {last}, middle codes {lower} and {lower + 1}; "
-          f"code {lower + 1} leaks {'more' if upper_worse else 'less'}, so {chosen} is kept")
+    print(f"passing run from code {first} to {last}, middle codes {lower} and {lower + 1}; after "
+          f"{len(rest) // 2} votes code {lower + 1} leaks {'more' if upper_worse else 'less'}, so {chosen} is kept")
     return chosen, True
 
 

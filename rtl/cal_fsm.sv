@@ -1,17 +1,22 @@
 `timescale 1ns/1ps
 
 // Trim calibration for the receive-mode ring. A rising edge of cal_start (with
-// tx_en low) turns the bias on, fires the comparator once to auto-zero it with a
-// settled bias, and then checks for the tone with the sense tap grounded. With a
-// tone present it applies codes 0 to 7 in turn, fires the comparator once per code
-// after two cycles of settling, and applies the centre of the longest run of
-// passing codes (lowest run on a tie). For an even run the two middle codes are
-// compared directly: the comparator is auto-zeroed with the taps live at the lower
-// one and decides at the upper one. No tone, a refusal, an abort, all-pass and
-// no-pass raise cal_err and keep the code that was applied before.
+// tx_en low) turns the bias on, fires the comparator once to auto-zero it, checks
+// for the tone with the sense tap grounded, and then decides codes 0 to 7 in turn.
+// Every decision is counted: the comparator fires until one side leads by the lead
+// or the cap is reached, and a cap without a lead decides fail. The centre of the
+// longest passing run is applied (lowest run on a tie), and an even run is settled
+// by counted pair comparisons of its two middle codes. No tone, a refusal, an
+// abort, all-pass and no-pass raise cal_err and keep the code applied before.
 
 module cal_fsm #(
-    parameter int BIAS_CYCLES = 8
+    parameter int BIAS_CYCLES = 8,
+    // codes and pair comparisons, sized by the logic bench's yield mode
+    parameter int LEAD = 2,
+    parameter int CAP = 5,
+    // tone check, sized by arbmeas/tone_check.py; caps up to 31
+    parameter int CHECK_LEAD = 5,
+    parameter int CHECK_CAP = 31
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +47,7 @@ module cal_fsm #(
 
     state_t state;
     logic [3:0] step;
-    logic [1:0] phase;
+    logic [2:0] code;
     logic [7:0] pass;
     logic [2:0] kept;
 
@@ -67,6 +72,23 @@ module cal_fsm #(
     wire tx_on = tx_sync[1];
     wire cmp_fail = cmp_sync[1];
 
+    // vote count
+    // lead counts fails up and passes down over the firings read so far at the
+    // current decision. A decision ends when either side leads by its lead or the
+    // firings reach the cap, and it passes only when the passes lead.
+    logic [4:0] fires;
+    logic signed [5:0] lead;
+
+    wire check_votes = state == CHECK;
+    wire signed [5:0] lead_limit = check_votes ? 6'(CHECK_LEAD) : 6'(LEAD);
+    wire [4:0] cap_limit = check_votes ? 5'(CHECK_CAP) : 5'(CAP);
+    wire signed [5:0] lead_next = cmp_fail ? lead + 6'sd1 : lead - 6'sd1;
+    wire vote_passes = lead_next <= -lead_limit;
+    wire vote_ends = vote_passes || lead_next >= lead_limit || fires + 1'b1 == cap_limit;
+    wire signed [5:0] lead_size = lead < 0 ? -lead : lead;
+    // the firing in flight can end the decision
+    wire last_may_end = fires + 1'b1 == cap_limit || lead_size + 6'sd1 >= lead_limit;
+
     // longest passing run
     logic [3:0] run_start, run_length;
 
@@ -76,10 +98,10 @@ module cal_fsm #(
         length = '0;
         run_start = '0;
         run_length = '0;
-        for (int code = 0; code < 8; code++) begin
-            if (pass[code]) begin
+        for (int index = 0; index < 8; index++) begin
+            if (pass[index]) begin
                 if (length == 0)
-                    start = 4'(code);
+                    start = 4'(index);
                 length = length + 1'b1;
                 if (length > run_length) begin
                     run_length = length;
@@ -94,8 +116,11 @@ module cal_fsm #(
     // lower middle of the run, its centre when the run is odd
     wire [3:0] middle = run_start + ((run_length - 1'b1) >> 1);
     wire even_run = ~run_length[0];
+    // After a failing code the codes above it can only win with a longer run.
+    wire [3:0] codes_left = 4'd7 - {1'b0, code};
+    wire sweep_over = code == 3'd7 || (!vote_passes && codes_left <= run_length);
 
-    task automatic finish(input logic failed, input logic [2:0] code);
+    task automatic finish(input logic failed, input logic [2:0] applied);
         state <= IDLE;
         bias_en <= 1'b0;
         cmp_clk <= 1'b0;
@@ -105,18 +130,30 @@ module cal_fsm #(
             trim <= kept;
             cal_err <= 1'b1;
         end else begin
-            trim <= code;
-            kept <= code;
+            trim <= applied;
+            kept <= applied;
             cal_done <= 1'b1;
         end
+    endtask
+
+    task automatic count_vote();
+        fires <= fires + 1'b1;
+        lead <= lead_next;
+    endtask
+
+    task automatic clear_votes();
+        fires <= '0;
+        lead <= '0;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             step <= '0;
-            phase <= '0;
+            code <= '0;
             pass <= '0;
+            fires <= '0;
+            lead <= '0;
             trim <= RESET_CODE;
             kept <= RESET_CODE;
             bias_en <= 1'b0;
@@ -156,61 +193,95 @@ module cal_fsm #(
                         state <= CHECK;
                         step <= '0;
                         cmp_clk <= 1'b0;
+                        clear_votes();
                     end
                 end
 
-                // Tone check: tone_chk rises a cycle after the flush's auto-zero
-                // ends, two cycles of settling, one decision. cmp_clk stays high a
-                // cycle after tone_chk falls, so the auto-zero ahead of code 0 holds
-                // no part of the check's offset. No code is applied before the
-                // decision is read, so a failed check leaves the trim untouched.
+                // Tone check. tone_chk stays high between firings, since the step
+                // and the tap ground follow it only while azc is open. Once a firing
+                // can end the check, tone_chk falls under its auto-zero and cmp_clk
+                // stays high a cycle longer, so the auto-zero ahead of code 0 holds
+                // no part of the step. If that firing does not end the check,
+                // tone_chk rises again and two cycles settle the taps. No code is
+                // applied before the check passes.
                 CHECK: begin
                     step <= step + 1'b1;
                     case (step)
                         4'd0: tone_chk <= 1'b1;
                         4'd1: ;
                         4'd2: cmp_clk <= 1'b1;
-                        4'd3: tone_chk <= 1'b0;
+                        4'd3: begin
+                            if (last_may_end)
+                                tone_chk <= 1'b0;
+                            else
+                                cmp_clk <= 1'b0;
+                        end
                         4'd4: cmp_clk <= 1'b0;
                         4'd5: begin
-                            if (cmp_fail) begin
-                                finish(1'b1, kept);
+                            if (vote_ends) begin
+                                if (vote_passes) begin
+                                    state <= SWEEP;
+                                    step <= 4'd4;
+                                    code <= '0;
+                                    pass <= '0;
+                                    trim <= '0;
+                                    clear_votes();
+                                end else begin
+                                    finish(1'b1, kept);
+                                end
                             end else begin
-                                state <= SWEEP;
-                                step <= '0;
-                                phase <= '0;
-                                pass <= '0;
-                                trim <= '0;
+                                count_vote();
+                                if (tone_chk) begin
+                                    cmp_clk <= 1'b1;
+                                    step <= 4'd3;
+                                end else begin
+                                    tone_chk <= 1'b1;
+                                    step <= 4'd1;
+                                end
                             end
                         end
                         default: finish(1'b1, kept);
                     endcase
                 end
 
-                // Each code takes three cycles: two to settle, then cmp_clk high for
-                // one. The synchronised decision of a firing is read in the second
-                // cycle of the next code, so a ninth step only drains the last one.
+                // Sweep: a firing every three cycles, cmp_clk high for one, and its
+                // synchronised decision read as the next one would fire. When a
+                // firing can end the code, the next code is applied under its
+                // auto-zero so that it has settled by the read. If the decision goes
+                // on, the code is applied again and fires two cycles later.
                 SWEEP: begin
-                    case (phase)
-                        2'd0: phase <= 2'd1;
-                        2'd1: begin
-                            if (step != 0)
-                                pass[step[2:0] - 1'b1] <= ~cmp_fail;
-                            if (step[3]) begin
-                                state <= DECIDE;
+                    step <= step + 1'b1;
+                    case (step)
+                        4'd0: cmp_clk <= 1'b1;
+                        4'd1: begin
+                            cmp_clk <= 1'b0;
+                            if (last_may_end && code != 3'd7)
+                                trim <= code + 1'b1;
+                        end
+                        4'd2: ;
+                        4'd3: begin
+                            if (vote_ends) begin
+                                pass[code] <= vote_passes;
+                                clear_votes();
+                                if (sweep_over) begin
+                                    state <= DECIDE;
+                                end else begin
+                                    code <= code + 1'b1;
+                                    cmp_clk <= 1'b1;
+                                    step <= 4'd1;
+                                end
                             end else begin
-                                phase <= 2'd2;
-                                cmp_clk <= 1'b1;
+                                count_vote();
+                                if (trim == code) begin
+                                    cmp_clk <= 1'b1;
+                                    step <= 4'd1;
+                                end else begin
+                                    trim <= code;
+                                end
                             end
                         end
-                        2'd2: begin
-                            cmp_clk <= 1'b0;
-                            phase <= 2'd0;
-                            step <= step + 1'b1;
-                            if (step != 4'd7)
-                                trim <= step[2:0] + 1'b1;
-                        end
-                        default: phase <= 2'd0;
+                        4'd4: step <= '0;
+                        default: finish(1'b1, kept);
                     endcase
                 end
 
@@ -227,10 +298,11 @@ module cal_fsm #(
                     end
                 end
 
-                // Even run: auto-zero with the taps live at the lower middle code,
-                // then decide at the upper one. A failing decision means the upper
-                // code leaks more. The trim and az_live change a cycle after the
-                // auto-zero ends, so the stored level never sees the upper code.
+                // Even run, one vote: auto-zero with the taps live at the lower
+                // middle code, then decide at the upper one, where a fail means that
+                // the upper code leaks more. The trim and az_live change a cycle
+                // after each auto-zero ends, so the stored level never sees the upper
+                // code and the decision's own auto-zero never sees the live taps.
                 PAIR: begin
                     step <= step + 1'b1;
                     case (step)
@@ -244,8 +316,26 @@ module cal_fsm #(
                         4'd4: ;
                         4'd5: cmp_clk <= 1'b1;
                         4'd6: cmp_clk <= 1'b0;
-                        4'd7: ;
-                        4'd8: finish(1'b0, cmp_fail ? middle[2:0] : middle[2:0] + 1'b1);
+                        4'd7: begin
+                            if (!last_may_end) begin
+                                az_live <= 1'b1;
+                                trim <= middle[2:0];
+                            end
+                        end
+                        4'd8: begin
+                            if (vote_ends) begin
+                                finish(1'b0, vote_passes ? middle[2:0] + 1'b1 : middle[2:0]);
+                            end else begin
+                                count_vote();
+                                if (az_live) begin
+                                    step <= 4'd1;
+                                end else begin
+                                    az_live <= 1'b1;
+                                    trim <= middle[2:0];
+                                    step <= 4'd0;
+                                end
+                            end
+                        end
                         default: finish(1'b1, kept);
                     endcase
                 end

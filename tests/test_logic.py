@@ -1,12 +1,17 @@
 import pytest
 
-from arbmeas import logic
+from arbmeas import logic, tone_check
 from arbmeas.logic import LogicError
 
 CALIBRATION_LOG = """seed 20240a5b, 5212 cases planned
+cal_fsm lead 2 cap 5
+cal_fsm check lead 1 cap 1
 FAIL case 12 (model): wrong outcome; peak 3.1
      expected trim 3 cal_done, got trim 4 done 1 err 0
 3000 model cases
+yield tt: 10000 calibrations, 0 applied a code under 20 dB of band-worst isolation, 3 refused
+yield tt_cold: 10000 calibrations, 6 applied a code under 20 dB of band-worst isolation, 2 refused
+yield_low_isolation {worst}
 cases {cases}
 failures {failures}
 """
@@ -23,23 +28,47 @@ def write(path, text):
 
 
 def test_known_answer(tmp_path, capsys):
-    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=3))
+    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=3, worst=6))
     rtl = write(tmp_path / "rtl.log", RESET_LOG.format(wrong=0, unknowns=2))
     gate = write(tmp_path / "gate.log", RESET_LOG.format(wrong=1, unknowns=5))
     result = logic.figures(calibration, [("RTL", rtl), ("gate netlist", gate)])
-    assert result == {"failures": 4, "reset_unknowns": 7}
-    printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
-    assert printed == ["failures = 4", "reset_unknowns = 7"]
+    # a check of one firing passes with no tone as often as the step is beaten
+    no_tone = tone_check.check_rates(1, 1)[0]
+    assert result["failures"] == 4 and result["reset_unknowns"] == 7 and result["yield_low_isolation"] == 6
+    assert result["check_no_tone_pass"] == pytest.approx(no_tone)
+    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert printed == ["check_no_tone_pass", "check_tone_refused", "failures", "reset_unknowns",
+                       "yield_low_isolation"]
 
 
 def test_clean_run(tmp_path):
-    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=0))
+    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=0, worst=6))
     rtl = write(tmp_path / "rtl.log", RESET_LOG.format(wrong=0, unknowns=0))
-    assert logic.figures(calibration, [("RTL", rtl)]) == {"failures": 0, "reset_unknowns": 0}
+    result = logic.figures(calibration, [("RTL", rtl)])
+    assert (result["failures"], result["reset_unknowns"]) == (0, 0)
+
+
+@pytest.mark.parametrize("text", [
+    CALIBRATION_LOG.format(cases=5212, failures=0, worst=0),
+    CALIBRATION_LOG.format(cases=5212, failures=0, worst=6).replace("yield_low_isolation 6\n", ""),
+    "\n".join(line for line in CALIBRATION_LOG.splitlines() if not line.startswith("yield ")).format(
+        cases=5212, failures=0, worst=0),
+])
+def test_garbled_yield_fails(tmp_path, text):
+    with pytest.raises(LogicError):
+        logic.calibration_yield(write(tmp_path / "calibration.log", text))
+
+
+def test_check_counts_come_from_the_log(tmp_path):
+    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=0, worst=6))
+    assert tone_check.rtl_counts(calibration) == (1, 1)
+    calibration.write_text(CALIBRATION_LOG.replace("cal_fsm check lead 1 cap 1\n", ""))
+    with pytest.raises(tone_check.CheckError):
+        tone_check.rtl_counts(calibration)
 
 
 def test_run_that_ended_early_fails(tmp_path):
-    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5211, failures=0))
+    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5211, failures=0, worst=0))
     with pytest.raises(LogicError):
         logic.calibration(calibration)
     calibration.write_text("seed 20240a5b, 5212 cases planned\n3000 model cases\n")
@@ -49,9 +78,9 @@ def test_run_that_ended_early_fails(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "",
-    CALIBRATION_LOG.format(cases=5212, failures="x"),
-    CALIBRATION_LOG.format(cases=5212, failures=0).replace("seed 20240a5b, 5212 cases planned\n", ""),
-    CALIBRATION_LOG.format(cases=5212, failures=0) + "failures 0\n",
+    CALIBRATION_LOG.format(cases=5212, failures="x", worst=0),
+    CALIBRATION_LOG.format(cases=5212, failures=0, worst=0).replace("seed 20240a5b, 5212 cases planned\n", ""),
+    CALIBRATION_LOG.format(cases=5212, failures=0, worst=0) + "failures 0\n",
 ])
 def test_garbled_calibration_log_fails(tmp_path, text):
     with pytest.raises(LogicError):
@@ -74,6 +103,6 @@ def test_missing_files_fail(tmp_path):
         logic.calibration(tmp_path / "none.log")
     with pytest.raises(LogicError):
         logic.reset(tmp_path / "none.log")
-    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=0))
+    calibration = write(tmp_path / "calibration.log", CALIBRATION_LOG.format(cases=5212, failures=0, worst=6))
     with pytest.raises(LogicError):
         logic.figures(calibration, [])

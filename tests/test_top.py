@@ -31,12 +31,30 @@ def write_table(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+COUNTS = top.vote_counts()
+LEAD = COUNTS["LEAD"]
+CHECK_LEAD = COUNTS["CHECK_LEAD"]
+SPACING = 120e-9
+
+
+def swept(fails):
+    """The codes that cal_fsm fires: up to code 7, or to a failing code above which no longer run fits."""
+    best = current = 0
+    for code, fail in enumerate(fails):
+        current = 0 if fail else current + 1
+        best = max(best, current)
+        if fail and 7 - code <= best:
+            return list(fails[:code + 1])
+    return list(fails)
+
+
 def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, upper_worse=None,
-                 tx_window=(5450e-9, 5600e-9)):
+                 tx_window=(5450e-9, 5600e-9), votes=None, stop_early=True):
     """A calibration as the deck writes it, 1 ns grid.
 
-    Flush at 900 ns, tone check at 1300 ns, codes from 1600 ns, and a pair
-    comparison from 4100 ns when upper_worse is given.
+    Flush at 900 ns, then firings every 120 ns: the tone check's, each code's and for an even
+    run the pair votes (live, then decision). Every decision takes LEAD agreeing firings (the
+    check CHECK_LEAD) unless votes gives a code's firings.
     """
     time = np.arange(0, 5750e-9 + 0.5e-9, 1e-9)
     code = np.full(len(time), 4)
@@ -46,6 +64,7 @@ def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, uppe
     latch = np.full(len(time), 1.0)
     tone_chk = np.zeros(len(time))
     az_live = np.zeros(len(time))
+    votes = votes or {}
 
     def fire(at, fail):
         cmp_clk[(time >= at) & (time < at + 100e-9)] = VDD
@@ -53,23 +72,34 @@ def logic_record(path, fails, applied, done=True, current=30e-6, tone=True, uppe
         latch[(time >= at - 20e-9) & (time < at)] = 1.005 if fail else 0.995
 
     fire(900e-9, True)
-    tone_chk[(time >= 1100e-9) & (time < 1400e-9)] = VDD
-    fire(1300e-9, not tone)
-    end = 1500e-9
+    at = 1100e-9
+    tone_chk[(time >= at - 50e-9) & (time < at + SPACING * CHECK_LEAD - 50e-9)] = VDD
+    for _ in range(CHECK_LEAD):
+        fire(at, not tone)
+        at += SPACING
+    end = at
     if tone:
-        for index, fail in enumerate(fails):
-            start = 1500e-9 + 300e-9 * index
-            code[(time >= start) & (time < start + 300e-9)] = index
-            fire(start + 200e-9, fail)
-        end = 4100e-9
+        for index, fail in enumerate(swept(fails) if stop_early else fails):
+            for vote in votes.get(index, [fail] * LEAD):
+                code[(time >= at - 50e-9) & (time < at + SPACING - 50e-9)] = index
+                fire(at, vote)
+                at += SPACING
+        end = at
         if upper_worse is not None:
             lower = top.longest_run([not fail for fail in fails])[2]
-            code[(time >= 4000e-9) & (time < 4300e-9)] = lower
-            az_live[(time >= 4000e-9) & (time < 4300e-9)] = VDD
-            fire(4100e-9, False)
-            code[(time >= 4300e-9) & (time < 4600e-9)] = lower + 1
-            fire(4400e-9, upper_worse)
-            end = 4600e-9
+            pair_votes = upper_worse if isinstance(upper_worse, list) else [upper_worse] * LEAD
+            for vote in pair_votes:
+                code[(time >= at - 50e-9) & (time < at + SPACING - 50e-9)] = lower
+                az_live[(time >= at - 50e-9) & (time < at + SPACING - 50e-9)] = VDD
+                fire(at, False)
+                at += SPACING
+                code[(time >= at - 50e-9) & (time < at + SPACING - 50e-9)] = lower + 1
+                fire(at, vote)
+                at += SPACING
+            end = at
+    assert end < tx_window[0] - 100e-9
+    # on the grid point where the last firing's slot ends
+    end = round(end * 1e9) * 1e-9 - 0.5e-9
     code[time >= end] = applied
     bias = np.where((time >= 300e-9) & (time < end), VDD, 0.0)
     flag = np.where(time >= end, VDD, 0.0)
@@ -265,17 +295,83 @@ def test_decision_read_after_firing(tmp_path):
     fails = [1, 0, 0, 0, 0, 1, 1, 0]
     logic_record(tmp_path / "logic.txt", fails, 2, upper_worse=True)
     result = top.decisions(top.read_table(tmp_path / "logic.txt"), VDD)
-    expected = [("flush", 4, True), ("check", 4, False)]
-    expected += [("code", code, bool(fail)) for code, fail in enumerate(fails)]
-    expected += [("live", 2, False), ("pair", 3, True)]
+    expected = [("flush", 4, True)] + [("check", 4, False)] * CHECK_LEAD
+    for code, fail in enumerate(fails[:6]):
+        expected += [("code", code, bool(fail))] * LEAD
+    expected += [("live", 2, False), ("pair", 3, True)] * LEAD
     assert result == expected
+
+
+# counted decisions
+
+@pytest.mark.parametrize("fails, lead, cap, decision", [
+    ([1, 1], 2, 5, True),
+    ([0, 0], 2, 5, False),
+    ([1, 0, 0, 0], 2, 5, False),
+    ([0, 1, 0, 1, 0], 2, 5, True),
+    ([1, 0, 1, 0, 1], 2, 5, True),
+    ([0], 1, 1, False),
+])
+def test_counted_known_answers(fails, lead, cap, decision):
+    assert top.counted(fails, lead, cap, "code") is decision
+
+
+@pytest.mark.parametrize("fails", [[1], [1, 0, 1], [1, 1, 1], [0, 1, 0, 1, 0, 1], []])
+def test_counted_wrong_length_fails(fails):
+    with pytest.raises(TopError):
+        top.counted(fails, 2, 5, "code")
+
+
+def test_contested_code_and_pair(tmp_path, capsys):
+    # code 4 passes after fail, pass, pass; the pair passes after a contest, so code 4 is kept
+    fails = [1, 1, 0, 0, 0, 0, 1, 1]
+    calibration_folder(tmp_path, fails, 4, votes={4: [True, False] + [False] * LEAD},
+                       upper_worse=[False, True] + [False] * LEAD)
+    calibrate(tmp_path)
+    out = capsys.readouterr().out
+    assert f"code 4 passes after {LEAD + 2} firings" in out
+    assert f"after {LEAD + 2} votes code 4 leaks less, so 4 is kept" in out
+
+
+def test_code_capped_without_lead_fails(tmp_path, capsys):
+    cap = COUNTS["CAP"]
+    contest = [bool(firing % 2) for firing in range(cap - 1)] + [False]
+    # code 4 ends at the cap with the passes ahead by one, a fail, so the run is 2-3
+    calibration_folder(tmp_path, [1, 1, 0, 0, 1, 1, 1, 1], 3, votes={4: contest}, upper_worse=False)
+    calibrate(tmp_path)
+    assert f"code 4 fails after {cap} firings" in capsys.readouterr().out
+
+
+def test_extra_firing_fails(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3, votes={2: [False] * (LEAD + 1)})
+    with pytest.raises(TopError):
+        calibrate(tmp_path)
+
+
+def test_sweep_that_goes_past_its_stop_fails(tmp_path):
+    calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3, stop_early=False)
+    with pytest.raises(TopError):
+        calibrate(tmp_path)
+
+
+def test_vote_counts_from_the_rtl(tmp_path):
+    counts = top.vote_counts()
+    assert counts["LEAD"] >= 1 and counts["CAP"] >= counts["LEAD"]
+    assert counts["CHECK_CAP"] >= counts["CHECK_LEAD"] >= 1
+    text = top.RTL.read_text().replace("parameter int CAP", "parameter int LIMIT")
+    (tmp_path / "cal_fsm.sv").write_text(text)
+    with pytest.raises(TopError):
+        top.vote_counts(tmp_path / "cal_fsm.sv")
+    with pytest.raises(TopError):
+        top.vote_counts(tmp_path / "none.sv")
 
 
 def test_latch_margins(tmp_path):
     fails = [1, 0, 0, 0, 0, 1, 1, 0]
     logic_record(tmp_path / "logic.txt", fails, 2)
     margins = top.latch_margins(top.read_table(tmp_path / "logic.txt"), VDD)
-    expected = [5e-3, -5e-3] + [5e-3 if fail else -5e-3 for fail in fails]
+    expected = [5e-3] + [-5e-3] * CHECK_LEAD
+    expected += [5e-3 if fail else -5e-3 for fail in fails[:6] for _ in range(LEAD)]
     assert margins == pytest.approx(expected, abs=1e-9)
 
 
@@ -353,9 +449,10 @@ def test_calibration_replay_must_agree(tmp_path):
 def test_stimulus_known_answer(tmp_path, capsys):
     calibration_folder(tmp_path, [1, 1, 0, 0, 0, 1, 1, 1], 3)
     window = top.write_stimulus(tmp_path, VDD)
-    # bias_en from 300 ns to 4100 ns on the 1 ns grid
-    assert window == "300000 4100000"
-    assert (tmp_path / "window.txt").read_text().split() == ["300000", "4100000"]
+    # bias_en from 300 ns to the end of code 5's firings on the 1 ns grid
+    stop = round(1100 + 120 * (CHECK_LEAD + 6 * LEAD))
+    assert window == f"300000 {stop}000"
+    assert (tmp_path / "window.txt").read_text().split() == ["300000", f"{stop}000"]
     events = [tuple(int(word) for word in line.split())
               for line in (tmp_path / "stimulus.txt").read_text().splitlines()]
     assert events == sorted(events)
@@ -369,8 +466,10 @@ def test_stimulus_known_answer(tmp_path, capsys):
     assert falls[0] == 150000
     # cmp_out follows the record: the flush fails, the tone check passes, codes 0 and 1 fail
     cmp_out = [(at, level) for at, number, level in events if number == 4 and at > 0]
-    assert cmp_out[:4] == [(903000, 1), (1303000, 0), (1703000, 1), (2303000, 0)]
-    assert "38 clock edges" in capsys.readouterr().out
+    code_0 = 1100 + 120 * CHECK_LEAD
+    assert cmp_out[:4] == [(903000, 1), (1103000, 0), ((code_0 + 3) * 1000, 1),
+                           ((code_0 + 120 * 2 * LEAD + 3) * 1000, 0)]
+    assert f"{(stop - 300) // 100 + 1} clock edges" in capsys.readouterr().out
 
 
 def test_stimulus_needs_a_clock(tmp_path):
