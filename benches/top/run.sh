@@ -74,8 +74,9 @@ probe="@m.xip.xdrv.xmn1.msky130_fd_pr__nfet_01v8[vth]"
 step=${TOP_STEP:-48e-12}
 source_hz=$(awk -v f="$tone" -v h="$step" 'BEGIN { x = atan2(0, -1) * f * h; printf "%.9e", atan2(x, 1) / (x / f) }')
 half_vdd=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-# The longest calibration ends near 5270 ns and its routes 300 ns later.
-stop_bound=5800n
+# The longest silent calibration (94 cycles, an even run over every code) ends near 9.7 us
+# and its routes 300 ns later. A record cut short fails in arbmeas/top.py.
+stop_bound=10500n
 
 cat > "$run/calibrate.sp" <<EOF
 * arbringswitch calibrating with cal_fsm, then both routes
