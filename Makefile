@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise step-convergence ring-table clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise noise-transient noise-transient-sources step-convergence ring-table clean
 
 all: logic
 
@@ -173,6 +173,25 @@ ring-table: layout
 NOISE_CORNERS := tt,ss_hot
 noise:
 	signoff sim benches/noise.toml noise --corner $(NOISE_CORNERS) -j 1 --out build/noise
+
+# transient with seeded noise at the detectors against the noise estimate at tt (doc/noise-transient.md)
+# noise-transient-sources reruns the estimate and the silent search and rewrites the sources' sizes;
+# noise-transient fires the noisy runs on those sizes and fits offset and sigma.
+NOISE_TRANSIENT := benches/noise_transient.toml
+NOISE_TRANSIENT_SOURCES := benches/noise_transient_sources.sp
+noise-transient-sources:
+	signoff sim benches/noise.toml noise --corner tt -j 1 --out build/ntr-noise
+	signoff sim $(NOISE_TRANSIENT) noise_transient --corner tt_silent,tt_silent_half -j 2 --out build/ntr-silent
+	$(PYTHON) -m arbmeas.noise_transient sources --noise build/ntr-noise/spec/noise/tt \
+		--silent build/ntr-silent/spec/noise_transient/tt_silent --output $(NOISE_TRANSIENT_SOURCES) \
+		--source "make noise-transient-sources, $$(date -u +%F), commit $(REVISION)"
+
+noise-transient:
+	signoff sim $(NOISE_TRANSIENT) noise_transient --corner tt_noisy,tt_noisy_half -j 2 --out build/ntr-noisy
+	$(PYTHON) -m arbmeas.noise_transient fit --silent build/ntr-silent/spec/noise_transient/tt_silent \
+		--silent-half build/ntr-silent/spec/noise_transient/tt_silent_half \
+		--noisy build/ntr-noisy/spec/noise_transient/tt_noisy \
+		--noisy-half build/ntr-noisy/spec/noise_transient/tt_noisy_half
 
 # every carrier transient at its step and at half of it at tt, the top also at a quarter, and the
 # ring's rejection at fixed steps (about 35 CPU-minutes, doc/step-convergence.md)
