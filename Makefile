@@ -175,8 +175,9 @@ noise:
 	signoff sim benches/noise.toml noise --corner $(NOISE_CORNERS) -j 1 --out build/noise
 
 # transient with seeded noise at the detectors against the noise estimate at tt (doc/noise-transient.md)
-# noise-transient-sources reruns the estimate and the silent search and rewrites the sources' sizes;
-# noise-transient fires the noisy runs on those sizes and fits offset and sigma.
+# noise-transient-sources reruns the estimate and the silent search and rewrites the sources' sizes
+# (about 4 CPU-minutes); noise-transient fires the noisy runs on them and fits offset and sigma
+# (about 27 CPU-minutes, 20 minutes on two workers).
 NOISE_TRANSIENT := benches/noise_transient.toml
 NOISE_TRANSIENT_SOURCES := benches/noise_transient_sources.sp
 noise-transient-sources:

@@ -102,8 +102,9 @@ vrun_hold run_hold 0 {noise_hold}
 
 .control
 set num_threads=1
-* 80 ps is the threshold bench's step. Half of it gave the same decisions in the silent
-* run (doc/noise-transient.md, make noise-transient).
+* 80 ps is the threshold bench's step. At 40 ps the silent run gave the same search and
+* trip with the latch inputs within 1.34 mV, and the noisy run, drawing the same values,
+* the same 40 of 40 fired decisions (make noise-transient, 2026-12-24, commit 0ee9b6f).
 option reltol=1e-3
 let stop = @vrun_stop[dc]
 let step = @vrun_step[dc]
