@@ -1,10 +1,11 @@
 * clocked comparator: preamp with output offset storage, second stage, StrongARM and SR latch
 
-* The latch fires on the rising clock. About 6 ns later az rises and the chain auto-zeroes
-* until the clock falls. The controls then fall in order: the detector gate-drain switches
-* (az) with the clock, the storage switches (azc) about 40 ns later, and the tap grounds
-* 3 ns after those. So the storage takes the detectors' own switch charge, and the tone
-* returns only once the storage holds.
+* The latch fires on the rising clock. About 6 ns later az and azc rise and the chain
+* auto-zeroes. The controls then fall in order: the detector gate-drain switches (az) about
+* 35 ns after the rise, the storage switches (azc) about 70 ns after the clock falls, and the
+* tap grounds 3 ns after those. So the storage takes the detectors' own switch charge and
+* frozen kT/C once the chain has settled on them, and the tone returns only once the
+* storage holds.
 
 .subckt comparator inp inn clk tone_chk az_live enb pbias nbias vcm az gnd_sense live_sense gnd_ref live_ref out vdd vss
 
@@ -67,12 +68,47 @@ XMazbnb azb cold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 Cnazb1 nazb1 vss 1f
 Cazb azb vss 1f
 
+* az end timer
+* The detectors' auto-zero ends about 35 ns after the clock rises rather than at its fall,
+* while the storage still opens after the fall. The chain then has about 130 ns to settle on
+* the hold nodes' frozen kT/C before the storage takes it. The timer charges through 300k
+* while the clock is high and is reset at once while it is low.
+XMtimp ntim clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRtim ntim timer vss sky130_fd_pr__res_high_po w=0.35 l=300
+XCtim timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMtimn timer clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long-L first inverter to limit its crowbar current on the slow ramp
+XMtb1p timerb timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtb1n timerb timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtb2p timerh timerb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtb2n timerh timerb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cntim ntim vss 1f
+Ctimer timer vss 2f
+Ctimerb timerb vss 1f
+Ctimerh timerh vss 1f
+
+* early = ck and ckd and not timerh
+XMeapa neap1 late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMeapb early timerh neap1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMeana early late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMeanb early timerh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cneap1 neap1 vss 1f
+Cearly early vss 1f
+
+* azdb = not (early or cold)
+XMazdpa nazd1 early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMazdpb azdb cold nazd1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMazdna azdb early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazdnb azdb cold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cnazd1 nazd1 vss 1f
+Cazdb azdb vss 1f
+
 * az for the detectors, unless az_live
 * With az_live the detectors keep their gates, because a gate-drain switch opening on a live
 * tone would store the carrier's instantaneous value.
-XMazpa naz1 azb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMazpa naz1 azdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMazpb az az_live naz1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMazna az azb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMazna az azdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMaznb az az_live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cnaz1 naz1 vss 1f
 
@@ -153,8 +189,9 @@ XMstepbp stepb step vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XMstepbn stepb step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The step node swings from vss to vcm rather than to vdd, and drives a 1 by 1.6 MIM into
 * latp against a 1 by 1 one into latn. Only their difference steps latp against latn, by
-* about 6.5 mV. That is 60 percent of what the reference detector's swing at -3 dBm and
-* 85 C puts there (1.62 V and 1.98 V). The pull-up is lvt because vcm sits near 1 V.
+* about 4 mV, or 45 to 50 mV at the latch inputs. That is half of what the reference
+* detector's swing at -3 dBm puts there at ff_hot, where it is least. The pull-up is lvt
+* because vcm sits near 1 V.
 XMsteplp stepc stepb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstepln stepc stepb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCstepp stepc latp sky130_fd_pr__cap_mim_m3_1 w=1 l=1.6
@@ -174,7 +211,7 @@ XMtail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=4
 * starves the tail at 1.62 V and -25 C. The lvt pair needs about 0.7 V there.
 XMinp dinp inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMinn dinn inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 60k drops 0.6 V at 10 uA, a gain near 9 and a 20 ns pole with the storage
+* 60k drops 0.6 V at 10 uA, a gain near 7 and a 16 ns pole with the storage
 XRloadp dinp vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRloadn dinn vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 Cptail ptail vss 3f
@@ -183,9 +220,10 @@ Cdinn dinn vss 3f
 
 * offset storage
 * A rising inp lowers dinp, so the latch's positive input is taken from dinn.
-* 0.3 pF against about 0.1 pF of second-stage gate
-XCstorep dinn latp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCstoren dinp latn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.21 pF against about 0.1 pF of second-stage gate and its Miller part. A larger MIM
+* would slow the preamp past what the storage's settling allows at ss_hot.
+XCstorep dinn latp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCstoren dinp latn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * transmission gates, since an nmos alone is in subthreshold at vcm
 XMswpn latp azc vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswpp latp azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -194,18 +232,20 @@ XMswnp latn azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Clatp latp vss 2f
 Clatn latn vss 2f
 
-* second stage, 5 uA
-* It buffers the storage nodes from the latch, whose kickback onto a floating input flips
-* millivolt decisions. Its own offset is divided by the first stage's gain.
-XMs2tail s2tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs2inp s2n latp s2tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMs2inn s2p latn s2tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRs2p vdd s2p vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRs2n vdd s2n vss sky130_fd_pr__res_high_po w=0.35 l=80
-* 0.2 pF on each output soaks up the latch kickback, 16 ns with the 80k load
-XCs2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCs2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* second stage, 9 uA
+* It buffers the storage nodes from the latch and divides the latch's offset by its gain
+* (about 12 at tt, 9.6 at ss_hot). The pair runs near weak inversion and the loads drop
+* about 0.6 V. No capacitor sits on the outputs, so their pole stays near 5 ns, and the
+* latch's kickback decays long before the next decision.
+XMs2tail s2tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 18 um2 a device, 1.1 mV of pair sigma on latp
+XMs2inp s2n latp s2tail vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMs2inn s2p latn s2tail vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRs2p vdd s2p vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRs2n vdd s2n vss sky130_fd_pr__res_high_po w=0.35 l=140
 Cs2tail s2tail vss 2f
+Cs2p s2p vss 3f
+Cs2n s2n vss 3f
 
 * StrongARM latch, fires while ck is high
 XMsatail stail ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -234,27 +234,30 @@ XMdetref dref gref vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 
 * loads
 * The gain is the drop across the load over n kT/q, about 20. The auto-zero sets the drop,
-* so the load's own tolerance and mismatch hardly move it.
+* so the load's own tolerance and mismatch hardly move it. 100k at about 12 uA rather than
+* 150k at 8 uA, because the drain noise goes as the drop times the load and the drain pole
+* as the load.
 XMensense lsense enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMenref lref enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRloadsense1 lsense msense vss sky130_fd_pr__res_high_po w=0.35 l=75
-XRloadsense2 msense dsense vss sky130_fd_pr__res_high_po w=0.35 l=75
-XRloadref1 lref mref vss sky130_fd_pr__res_high_po w=0.35 l=75
-XRloadref2 mref dref vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRloadsense1 lsense msense vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRloadsense2 msense dsense vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRloadref1 lref mref vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRloadref2 mref dref vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * auto-zero loop
 * While az is high each detector's drain drives its own 1 pF hold node, which biases the
-* gate through 5k. The hold node then stores the gate voltage that carries the load current,
-* and the output offset stays at the threshold mismatch, without gain. The 5k keeps the
-* loop's second pole well above its 4 ns first one. It also pins the gate's mean once az
-* falls, because a floating gate shifts with the tone through its own nonlinear capacitance
-* and takes back most of the rectified signal.
+* gate through 2k. The hold node then stores the gate voltage that carries the load current,
+* and the output offset stays at the threshold mismatch, without gain. The 2k keeps the
+* loop's second pole well above its first one. It also pins the gate's mean once az falls,
+* because a floating gate shifts with the tone through its own nonlinear capacitance and
+* takes back most of the rectified signal. Its noise reaches the output with the
+* detector's gain, so it is no larger than it must be.
 XMazsense dsense az bsense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMazref dref az bref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCbsense bsense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCbref bref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRgsense bsense gsense vss sky130_fd_pr__res_high_po w=0.35 l=5
-XRgref bref gref vss sky130_fd_pr__res_high_po w=0.35 l=5
+XRgsense bsense gsense vss sky130_fd_pr__res_high_po w=0.35 l=2
+XRgref bref gref vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * drain hold, 35 fF
 XCholdsense dsense vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
