@@ -13,9 +13,11 @@ from arbmeas.top import TopError, column, read_table, rising_edges
 
 BOLTZMANN = 1.380649e-23
 
-# firings of the bench after the flush, as (tone, level in dB above the trip)
-PLAN = [("m3", 0.0), ("m3", -1.0), ("m3", 1.0), ("0", 0.0), ("0", -1.0), ("0", 1.0)]
+# firings of the bench after the flush: the tone check without a tone and with the -3 dBm
+# tone (as open-circuit amplitude), then the decisions as (tone, level in dB above the trip)
 TONE_AMPLITUDE = {"m3": 0.4475, "0": 0.6325}
+CHECKS = [("no_tone", 0.0), ("tone", TONE_AMPLITUDE["m3"])]
+PLAN = [("m3", 0.0), ("m3", -1.0), ("m3", 1.0), ("0", 0.0), ("0", -1.0), ("0", 1.0)]
 TONE_DBM = {"m3": -3, "0": 0}
 READ_BEFORE_S = 1e-9
 MEAN_WINDOW_S = 10e-9
@@ -25,13 +27,11 @@ KICK_S = 10e-9
 SETTLED_TOLERANCE = 0.01
 
 # capacitance at each stored node, from the kit's MIM density of 2 fF/um2 with 0.15 um added
-# to each side: the 22 by 22 um hold MIM, and at latp the 12 by 12 um storage MIM (295 fF),
-# the second stage's 8/2 gate in saturation (90 fF), the step MIM (4 fF), wiring and switches
+# to each side: the 22 by 22 um hold MIM, and at latp the 9 by 9 um storage MIM (173 fF),
+# the second stage's 12/1.5 gate with its Miller part (about 80 fF), the step MIM (4 fF),
+# wiring and switches
 HOLD_FARAD = 0.98e-12
-STORAGE_FARAD = 0.39e-12
-
-# tone-check offset on latp against latn
-TONE_CHECK_STEP_V = 6.5e-3
+STORAGE_FARAD = 0.26e-12
 
 # Devices after the storage capacitors see no correlated double sampling.
 AFTER_STORAGE = re.compile(r"\.xcal\.xcmp\.x(ms2|rs2|msa|mrst|mset|mreset|mq|mout)")
@@ -69,8 +69,8 @@ def decisions(table):
     time = table["time"]
     supply = float(np.median(column(table, "vdd")))
     edges = rising_edges(time, column(table, "cmp_clk"), 0.5 * supply)
-    if len(edges) != len(PLAN) + 1:
-        raise NoiseError(f"{len(edges)} firings, the bench plans {len(PLAN) + 1}")
+    if len(edges) != len(CHECKS) + len(PLAN) + 1:
+        raise NoiseError(f"{len(edges)} firings, the bench plans {len(CHECKS) + len(PLAN) + 1}")
     az_falls = falling_edges(time, column(table, "xcal.az"), 0.5 * supply)
     azc_falls = falling_edges(time, column(table, "xcal.xcmp.azc"), 0.5 * supply)
 
@@ -78,7 +78,12 @@ def decisions(table):
         return float(np.interp(moment, time, column(table, name)))
 
     readings = {}
-    for (tone, level), edge in zip(PLAN, edges[1:]):
+    for (name, amplitude), edge in zip(CHECKS, edges[1:]):
+        if abs(at("tamp", edge) - amplitude) > 1e-3:
+            raise NoiseError(f"check firing at {edge * 1e9:.1f} ns is not at tone amplitude {amplitude:g} V")
+        read = edge - READ_BEFORE_S
+        readings[name] = at("xcal.xcmp.s2p", read) - at("xcal.xcmp.s2n", read)
+    for (tone, level), edge in zip(PLAN, edges[1 + len(CHECKS):]):
         if abs(at("tamp", edge) - TONE_AMPLITUDE[tone]) > 1e-3 or abs(at("level", edge) - level) > 1e-3:
             raise NoiseError(f"firing at {edge * 1e9:.1f} ns is not at tone {tone}, level {level:+g} dB")
         read = edge - READ_BEFORE_S
@@ -295,6 +300,7 @@ def tone_figures(folder, tone, readings, temperature_k, hold_gain, hold_miss):
         lines.append(f"  {name.split('onoise', 1)[1].lstrip('._')}: {100 * power / total:.1f} percent")
     figures = {f"{name}_uv_{tone}": 1e6 * math.sqrt(power) for name, power in parts.items()}
     figures.update({
+        f"second_stage_gain_{tone}": second_stage_gain,
         f"slope_mv_per_db_{tone}": 1e3 * slope["detector"],
         f"latch_slope_mv_per_db_{tone}": 1e3 * slope["latch"],
         f"latch_noise_uv_{tone}": 1e6 * math.sqrt(total),
@@ -334,15 +340,38 @@ def figures(folder, temperature_c):
     lines = [f"poly resistor beside 1 pF: {poly_check(folder, temperature_k):.3f} of kT/C",
              f"storage opens {1e9 * trip['az_to_azc_s']:.0f} ns after az and {1e9 * trip['hold_s']:.0f} ns "
              f"before the decision, and misses {100 * hold_miss:.1f} percent of a hold step"]
-    result = {"sample_to_decision_ns": 1e9 * trip["hold_s"], "hold_miss_percent": 100 * hold_miss}
+    result = {"sample_to_decision_ns": 1e9 * trip["hold_s"], "az_to_storage_ns": 1e9 * trip["az_to_azc_s"],
+              "hold_miss_percent": 100 * hold_miss}
     for tone in ("m3", "0"):
         tone_lines, tone_figures_, bandwidths = tone_figures(folder, tone, readings, temperature_k,
                                                              hold_gain, hold_miss)
         lines += tone_lines
         result.update(tone_figures_)
     result.update(bandwidths)
-    result["tone_check_step_sigmas"] = TONE_CHECK_STEP_V / (1e-6 * result["storage_noise_uv_m3"])
+    result["second_stage_pole_ns"] = 1e3 / (2 * math.pi * bandwidths["second_stage_corner_mhz"])
+    result.update(check_figures(readings, 1e-6 * result["latch_noise_uv_m3"]))
+    lines.append(f"tone check: step {result['check_step_mv']:.2f} mV, swing at -3 dBm "
+                 f"{result['check_swing_mv']:.2f} mV at the latch inputs")
     return lines, result
+
+
+def check_figures(readings, latch_noise):
+    """Tone-check step and reference swing at the latch inputs, positive toward fail.
+
+    Without a tone the latch inputs hold the step alone; with the -3 dBm tone the reference
+    detector's swing pulls them back toward pass.
+    """
+    step = readings["no_tone"]
+    swing = step - readings["tone"]
+    if swing <= 0:
+        raise NoiseError(f"the -3 dBm tone moves the tone check toward fail by {-1e3 * swing:.2f} mV")
+    return {
+        "check_step_mv": 1e3 * step,
+        "check_swing_mv": 1e3 * swing,
+        "check_step_of_swing": step / swing,
+        "tone_check_step_sigmas": step / latch_noise,
+        "tone_check_margin_sigmas": (swing - step) / latch_noise,
+    }
 
 
 def main(argv=None):

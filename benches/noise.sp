@@ -9,8 +9,10 @@
 * an estimate from .noise at the operating point of the decision phase, with clk low, the
 * detector and storage switches open and the taps live.
 *
-* A short transient first fires the comparator on the calibration's schedule with the tone at
-* the trip and 1 dB either side, at -3 dBm and then 0 dBm. It gives the slope of the latch
+* A short transient first fires the comparator on the calibration's schedule: the flush, the
+* tone check without a tone and then with a -3 dBm tone, and six decisions with the tone at
+* the trip and 1 dB either side, at -3 dBm and then 0 dBm. The checks give the step and the
+* reference detector's swing at the latch inputs, and the decisions the slope of the latch
 * input against rejection and the detectors' mean outputs at the trip. The .noise runs then
 * sit at an operating point whose detector outputs match those means.
 
@@ -20,11 +22,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * tone level, open-circuit amplitude behind 50 ohm, -3 dBm then 0 dBm
-vtamp tamp 0 pwl(0 0 850n 0 851n 0.4475 1730n 0.4475 1731n 0.6325)
+* It starts once the taps are grounded after the check without a tone.
+vtamp tamp 0 pwl(0 0 1110n 0 1111n 0.4475 2330n 0.4475 2331n 0.6325)
 
 * rejection above nominal, stepped while the taps are grounded
-vlevel level 0 pwl(0 0 1130n 0 1131n -1 1430n -1 1431n 1 1730n 1 1731n 0 2030n 0 2031n -1
-+ 2330n -1 2331n 1)
+vlevel level 0 pwl(0 0 1730n 0 1731n -1 2030n -1 2031n 1 2330n 1 2331n 0 2630n 0 2631n -1
++ 2930n -1 2931n 1)
 
 * PA tone at tx, loaded by the switch
 btone tone 0 v = v(tamp)*sin(2*pi*2.45e9*time)
@@ -43,11 +46,13 @@ rlna rx 0 50
 vclk clk_src 0 pwl(0 0 800n 0 800.15n {vdd} 900n {vdd} 900.15n 0 1100n 0 1100.15n {vdd}
 + 1200n {vdd} 1200.15n 0 1400n 0 1400.15n {vdd} 1500n {vdd} 1500.15n 0 1700n 0
 + 1700.15n {vdd} 1800n {vdd} 1800.15n 0 2000n 0 2000.15n {vdd} 2100n {vdd} 2100.15n 0
-+ 2300n 0 2300.15n {vdd} 2400n {vdd} 2400.15n 0 2600n 0 2600.15n {vdd})
++ 2300n 0 2300.15n {vdd} 2400n {vdd} 2400.15n 0 2600n 0 2600.15n {vdd} 2700n {vdd}
++ 2700.15n 0 2900n 0 2900.15n {vdd} 3000n {vdd} 3000.15n 0 3200n 0 3200.15n {vdd})
 rclk clk_src cmp_clk 2k
 ven en_src 0 pwl(0 0 100n 0 100.15n {vdd})
 ren en_src bias_en 2k
-vchk chk_src 0 0
+* tone_chk covers both checks
+vchk chk_src 0 pwl(0 0 900n 0 900.15n {vdd} 1500n {vdd} 1500.15n 0)
 rchk chk_src tone_chk 2k
 vlive live_src 0 0
 rlive live_src az_live 2k
@@ -97,12 +102,12 @@ set num_threads=1
 * KLU breaks .noise, so the default solver is kept.
 save v(cmp_clk) v(vdd) v(level) v(tamp) v(xcal.az) v(xcal.xcmp.azc) v(xcal.sense) v(xcal.ref)
 + v(xcal.xcmp.latp) v(xcal.xcmp.latn) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)
-tran 1n 2610n 0 40p
+tran 1n 3210n 0 40p
 set tran = $curplot
-meas tran sense_m3 avg v(xcal.sense) from=1089n to=1099n
-meas tran ref_m3 avg v(xcal.ref) from=1089n to=1099n
-meas tran sense_0 avg v(xcal.sense) from=1989n to=1999n
-meas tran ref_0 avg v(xcal.ref) from=1989n to=1999n
+meas tran sense_m3 avg v(xcal.sense) from=1689n to=1699n
+meas tran ref_m3 avg v(xcal.ref) from=1689n to=1699n
+meas tran sense_0 avg v(xcal.sense) from=2589n to=2599n
+meas tran ref_0 avg v(xcal.ref) from=2589n to=2599n
 linearize v(cmp_clk) v(vdd) v(level) v(tamp) v(xcal.az) v(xcal.xcmp.azc) v(xcal.sense) v(xcal.ref)
 + v(xcal.xcmp.latp) v(xcal.xcmp.latn) v(xcal.xcmp.s2p) v(xcal.xcmp.s2n)
 set wr_singlescale

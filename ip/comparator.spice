@@ -18,16 +18,17 @@ Cclkb clkb vss 1f
 Cck ck vss 3f
 
 * az delay
-* Four long-L inverters, about 1.5 ns each, hold az off after the clock rises, so the
-* latch has decided before its inputs are pulled to vcm.
-XMd1p d1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd1n d1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd4p ckd d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd4n ckd d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Four 2 um inverters hold az off for about 8 ns after the clock rises, so the latch has
+* decided (within 2.4 ns) before its inputs are pulled to vcm. With 4 um they took 27 ns,
+* which the detectors' auto-zero now needs.
+XMd1p d1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd1n d1 ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd4p ckd d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd4n ckd d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cd1 d1 vss 5f
 Cd2 d2 vss 5f
 Cd3 d3 vss 5f
@@ -69,7 +70,7 @@ Cnazb1 nazb1 vss 1f
 Cazb azb vss 1f
 
 * az end timer
-* The detectors' auto-zero ends about 35 ns after the clock rises rather than at its fall,
+* The detectors' auto-zero ends about 40 ns after the clock rises rather than at its fall,
 * while the storage still opens after the fall. The chain then has about 130 ns to settle on
 * the hold nodes' frozen kT/C before the storage takes it. The timer charges through 300k
 * while the clock is high and is reset at once while it is low.
@@ -187,14 +188,14 @@ XMstepna step chkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XMstepnb step azc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstepbp stepb step vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstepbn stepb step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The step node swings from vss to vcm rather than to vdd, and drives a 1 by 1.6 MIM into
+* The step node swings from vss to vcm rather than to vdd, and drives a 1 by 1.5 MIM into
 * latp against a 1 by 1 one into latn. Only their difference steps latp against latn, by
-* about 4 mV, or 45 to 50 mV at the latch inputs. That is half of what the reference
+* about 4.5 mV, or 40 to 50 mV at the latch inputs. That is half of what the reference
 * detector's swing at -3 dBm puts there at ff_hot, where it is least. The pull-up is lvt
 * because vcm sits near 1 V.
 XMsteplp stepc stepb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMstepln stepc stepb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCstepp stepc latp sky130_fd_pr__cap_mim_m3_1 w=1 l=1.6
+XCstepp stepc latp sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5
 XCstepn stepc latn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Cchkb chkb vss 1f
 Cnstep1 nstep1 vss 1f
@@ -211,7 +212,7 @@ XMtail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=4
 * starves the tail at 1.62 V and -25 C. The lvt pair needs about 0.7 V there.
 XMinp dinp inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMinn dinn inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 60k drops 0.6 V at 10 uA, a gain near 7 and a 16 ns pole with the storage
+* 60k drops 0.6 V at 10 uA, a gain near 7 and a 14 ns pole with the storage
 XRloadp dinp vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRloadn dinn vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 Cptail ptail vss 3f
@@ -220,10 +221,10 @@ Cdinn dinn vss 3f
 
 * offset storage
 * A rising inp lowers dinp, so the latch's positive input is taken from dinn.
-* 0.21 pF against about 0.1 pF of second-stage gate and its Miller part. A larger MIM
+* 0.17 pF against about 0.1 pF of second-stage gate and its Miller part. A larger MIM
 * would slow the preamp past what the storage's settling allows at ss_hot.
-XCstorep dinn latp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCstoren dinp latn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCstorep dinn latp sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCstoren dinp latn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * transmission gates, since an nmos alone is in subthreshold at vcm
 XMswpn latp azc vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswpp latp azcb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -24,6 +24,9 @@ AFTER = {"onoise.m.xcal.xcmp.xms2inp.msky130_fd_pr__nfet_01v8": 0.5e-6,
 AFTER_CORNER = 9e6
 DETECTOR_CORNER = 6e6
 
+# tone check at the latch inputs: the step toward fail, and the -3 dBm swing toward pass
+CHECK_STEP, CHECK_SWING = 40e-3, 100e-3
+
 # hold kick: the detector's output moves 20 times the hold, and the preamp settles in 30 ns
 HOLD_GAIN = -20.0
 PREAMP_TAU = 30e-9
@@ -36,8 +39,9 @@ def write_columns(path, names, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def write_transient(path, plan=noise.PLAN, latch_sign=1.0):
-    time = np.arange(0, 2610e-9, 0.5e-9)
+def write_transient(path, plan=noise.PLAN, latch_sign=1.0, check_tones=(0.0, noise.TONE_AMPLITUDE["m3"]),
+                    swing=CHECK_SWING):
+    time = np.arange(0, 3210e-9, 0.5e-9)
     clock = np.zeros_like(time)
     az = np.zeros_like(time)
     azc = np.zeros_like(time)
@@ -46,16 +50,20 @@ def write_transient(path, plan=noise.PLAN, latch_sign=1.0):
     latch = np.zeros_like(time)
     storage = np.zeros_like(time)
     detector = np.zeros_like(time)
-    for index in range(len(plan) + 1):
+    for index in range(len(plan) + 3):
         edge = 800e-9 + 300e-9 * index
         clock[(time >= edge) & (time < edge + 100e-9)] = VDD
         az[(time >= edge + 6e-9) & (time < edge + 100e-9)] = VDD
         azc[(time >= edge + 6e-9) & (time < edge + 100e-9 + AZC_DELAY)] = VDD
+        window = (time >= edge - 250e-9) & (time < edge + 50e-9)
+        if index in (1, 2):
+            tamp[window] = check_tones[index - 1]
+            latch[window] = CHECK_STEP - (swing if index == 2 else 0.0)
+            continue
         if index == 0:
             continue
-        tone, value = plan[index - 1]
+        tone, value = plan[index - 3]
         scale = 2.0 if tone == "0" else 1.0
-        window = (time >= edge - 250e-9) & (time < edge + 50e-9)
         level[window] = value
         tamp[window] = noise.TONE_AMPLITUDE[tone]
         latch[window] = -1e-3 * LATCH_MV_PER_DB * scale * value * latch_sign
@@ -109,8 +117,8 @@ def write_step(path):
                   [time, 0.6 + hold, sense, np.full_like(time, 0.57), 0.9 - preamp / 2, 0.9 + preamp / 2])
 
 
-def bench_folder(folder, plan=noise.PLAN, poly_ratio=1.0, offset=0.0, latch_sign=1.0):
-    write_transient(folder / "noise_tran.txt", plan, latch_sign)
+def bench_folder(folder, plan=noise.PLAN, poly_ratio=1.0, offset=0.0, latch_sign=1.0, **checks):
+    write_transient(folder / "noise_tran.txt", plan, latch_sign, **checks)
     chain = {name: (density, AHEAD_CORNER) for name, density in AHEAD.items()}
     chain.update({name: (density, AFTER_CORNER) for name, density in AFTER.items()})
     detector = {name: (density / 20, DETECTOR_CORNER) for name, density in AHEAD.items()}
@@ -153,8 +161,15 @@ def test_known_answer(tmp_path):
     assert result["sigma_db_0"] == pytest.approx(result["sigma_db_m3"] / 2, rel=0.01)
     assert result["noise_uv_m3"] == pytest.approx(
         1e6 * math.sqrt(total) * DETECTOR_MV_PER_DB / LATCH_MV_PER_DB, rel=0.01)
-    assert result["tone_check_step_sigmas"] == pytest.approx(
-        noise.TONE_CHECK_STEP_V / (math.sqrt(total) * STORAGE_MV_PER_DB / LATCH_MV_PER_DB), rel=0.01)
+    assert result["check_step_mv"] == pytest.approx(1e3 * CHECK_STEP)
+    assert result["check_swing_mv"] == pytest.approx(1e3 * CHECK_SWING)
+    assert result["check_step_of_swing"] == pytest.approx(CHECK_STEP / CHECK_SWING)
+    assert result["tone_check_step_sigmas"] == pytest.approx(CHECK_STEP / math.sqrt(total), rel=0.01)
+    assert result["tone_check_margin_sigmas"] == pytest.approx(
+        (CHECK_SWING - CHECK_STEP) / math.sqrt(total), rel=0.01)
+    assert result["second_stage_gain_m3"] == pytest.approx(LATCH_MV_PER_DB / STORAGE_MV_PER_DB)
+    assert result["second_stage_pole_ns"] == pytest.approx(1e9 / (2 * math.pi * AFTER_CORNER), rel=0.02)
+    assert result["az_to_storage_ns"] == pytest.approx(1e9 * AZC_DELAY, abs=1)
     assert result["chain_corner_mhz"] == pytest.approx(AHEAD_CORNER / 1e6, rel=0.02)
     assert result["detector_corner_mhz"] == pytest.approx(DETECTOR_CORNER / 1e6, rel=0.02)
     assert result["second_stage_corner_mhz"] == pytest.approx(AFTER_CORNER / 1e6, rel=0.02)
@@ -171,6 +186,17 @@ def test_firings_off_the_plan_fail(tmp_path):
     swapped = [("m3", 0.0), ("m3", 1.0), ("m3", -1.0), ("0", 0.0), ("0", -1.0), ("0", 1.0)]
     with pytest.raises(NoiseError, match="firing"):
         figures(bench_folder(tmp_path, plan=swapped), TEMP_C)
+
+
+def test_check_without_tone_in_its_place_fails(tmp_path):
+    # the tone reaches the check that should have none
+    with pytest.raises(NoiseError, match="check firing"):
+        figures(bench_folder(tmp_path, check_tones=(noise.TONE_AMPLITUDE["m3"], 0.0)), TEMP_C)
+
+
+def test_tone_toward_fail_fails(tmp_path):
+    with pytest.raises(NoiseError, match="toward fail"):
+        figures(bench_folder(tmp_path, swing=-CHECK_SWING), TEMP_C)
 
 
 def test_generators_are_not_counted_twice():
