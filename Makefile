@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise noise-transient noise-transient-sources step-convergence ring-table clean
+.PHONY: all setup logic model cancellation model-records layout layout-image synth flow test pytest logic-test signoff top datasheet compression-sweep plots touchstone datasheet-table spread crossings crossings-calibration breakdown noise noise-transient noise-transient-sources step-convergence ring-table noise-table clean
 
 all: logic
 
@@ -169,10 +169,29 @@ ring-table: layout
 		$(foreach corner,$(RING_CORNERS),$(corner)=build/ring-table/corners/spec/sparam_rx/$(corner)) \
 		$(foreach corner,$(RING_CROSSINGS),$(corner)=build/ring-table/crossings/spec/sparam_rx/$(corner))
 
-# noise of the calibration chain at the trip, estimated with .noise at tt and ss_hot, about 1 CPU-minute a corner
-NOISE_CORNERS := tt,ss_hot
+# noise of the calibration chain at the trip, estimated with .noise at the four corners, about
+# 1 CPU-minute a corner
+NOISE_CORNERS := tt,ss_cold,ss_hot,ff_hot
 noise:
-	signoff sim benches/noise.toml noise --corner $(NOISE_CORNERS) -j 1 --out build/noise
+	signoff sim benches/noise.toml noise --corner $(NOISE_CORNERS) -j $(JOBS) --out build/noise
+
+# per-corner noise table of the logic bench's yield mode and the closed-form tone check: the noise
+# estimate and the no-tone check's margin over 16 samples, whose spread is the offset after the
+# storage, at the four corners and every crossing (about 25 CPU-minutes)
+noise-table:
+	signoff sim benches/noise.toml noise --corner $(subst $(space),$(comma),$(RING_CORNERS)) \
+		-j $(JOBS) --out build/noise-table/noise-corners
+	signoff sim $(CROSSINGS) noise --corner $(subst $(space),$(comma),$(RING_CROSSINGS)) \
+		-j $(JOBS) --out build/noise-table/noise-crossings
+	signoff sim $(CONFIG) no_tone --corner $(subst $(space),$(comma),$(RING_CORNERS)) --samples 16 \
+		-j $(JOBS) --out build/noise-table/no-tone-corners
+	signoff sim $(CROSSINGS) no_tone --corner $(subst $(space),$(comma),$(RING_CROSSINGS)) --samples 16 \
+		-j $(JOBS) --out build/noise-table/no-tone-crossings
+	$(PYTHON) -m arbmeas.noise_table --output benches/logic/noise_table.txt \
+		--no-tone build/noise-table/no-tone-corners/spec/no_tone --no-tone build/noise-table/no-tone-crossings/spec/no_tone \
+		--source "make noise-table, $$(date -u +%F), commit $(REVISION)" \
+		$(foreach corner,$(RING_CORNERS),$(corner)=build/noise-table/noise-corners/spec/noise/$(corner)) \
+		$(foreach corner,$(RING_CROSSINGS),$(corner)=build/noise-table/noise-crossings/spec/noise/$(corner))
 
 # transient with seeded noise at the detectors against the noise estimate at tt (doc/noise-transient.md)
 # noise-transient-sources reruns the estimate and the silent search and rewrites the sources' sizes

@@ -8,15 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-# Analog inputs, on latp against latn at the decision, in mV
-# The noise and the trip error come from `make noise` at d77acb8 (doc/calibration-analog.md),
-# the step and the reference swing at ff_hot from the threshold deck's probe runs
-# (doc/notes/cal-tone-check-step.md), the offset sigma from cal_threshold's 30 samples at tt.
-NOISE_MV = 7.30            # one firing, tt; ss_hot gives 6.47
-TRIP_ERROR_DB = 2.25       # the same noise in dB of rejection at -3 dBm, tt
-STEP_MV = 6.5
-REFERENCE_MV = 6.5 + 4.4   # reference detector's swing at -3 dBm, ff_hot, the tightest corner
-OFFSET_DB = 0.72           # untrimmed sigma at -3 dBm
+# Per-corner noise, step, reference swing and offset sigma at -3 dBm on the latch inputs, in mV,
+# from the noise table that also feeds the logic bench's yield mode (arbmeas/noise_table.py)
+NOISE_TABLE = Path(__file__).resolve().parent.parent / "benches" / "logic" / "noise_table.txt"
 LIMIT = 1e-4
 
 # offset grid, in sigmas each side
@@ -68,14 +62,11 @@ def over_offset(function, sigma):
     return float(np.sum(values * weight) / np.sum(weight))
 
 
-def check_rates(lead, cap, noise_mv=NOISE_MV, step_mv=STEP_MV, reference_mv=REFERENCE_MV,
-                offset_mv=None):
+def check_rates(lead, cap, noise_mv, step_mv, reference_mv, offset_mv):
     """(no tone passes, lowest tone refused). An offset is positive toward fail."""
     for name, value in (("noise", noise_mv), ("step", step_mv), ("reference swing", reference_mv)):
         if not math.isfinite(value) or value <= 0:
             raise CheckError(f"{name} {value} mV is not positive")
-    if offset_mv is None:
-        offset_mv = OFFSET_DB * NOISE_MV / TRIP_ERROR_DB
 
     def no_tone(offset):
         return passes(1.0 - phi((step_mv + offset) / noise_mv), lead, cap)
@@ -98,10 +89,41 @@ def rtl_counts(log):
     return int(found[0][0]), int(found[0][1])
 
 
-def report(lead, cap, **inputs):
-    no_tone, refused = check_rates(lead, cap, **inputs)
-    print(f"counted tone check, lead {lead}, cap {cap}: passes with no tone {no_tone:.3e}, "
-          f"refuses the -3 dBm tone at ff_hot {refused:.3e}, each against {LIMIT:g}")
+def read_corners(path=NOISE_TABLE):
+    """Inputs of check_rates by corner, from the noise table's last four columns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    corners = {}
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            noise, step, swing, offset = (float(field) for field in fields[4:8])
+        except ValueError as error:
+            raise CheckError(f"{path}: line not read: {line}") from error
+        if len(fields) != 8 or fields[0] in corners:
+            raise CheckError(f"{path}: line not read: {line}")
+        corners[fields[0]] = dict(noise_mv=noise, step_mv=step, reference_mv=swing, offset_mv=offset)
+    if not corners:
+        raise CheckError(f"{path}: no corner")
+    return corners
+
+
+def report(lead, cap, corners=None):
+    """Both rates at their worst corner."""
+    corners = read_corners() if corners is None else corners
+    rates = {name: check_rates(lead, cap, **inputs) for name, inputs in corners.items()}
+    no_tone_corner = max(rates, key=lambda name: rates[name][0])
+    refused_corner = max(rates, key=lambda name: rates[name][1])
+    no_tone = rates[no_tone_corner][0]
+    refused = rates[refused_corner][1]
+    for name, (corner_no_tone, corner_refused) in rates.items():
+        print(f"{name}: passes with no tone {corner_no_tone:.3e}, refuses the -3 dBm tone {corner_refused:.3e}")
+    print(f"counted tone check, lead {lead}, cap {cap}: passes with no tone {no_tone:.3e} ({no_tone_corner}), "
+          f"refuses the -3 dBm tone {refused:.3e} ({refused_corner}), each against {LIMIT:g}")
     print(f"check_no_tone_pass = {no_tone:.4e}")
     print(f"check_tone_refused = {refused:.4e}")
     return no_tone, refused
@@ -112,10 +134,7 @@ def main(argv=None):
     parser.add_argument("--log", help="calibration bench log that gives cal_fsm's check lead and cap")
     parser.add_argument("--lead", type=int)
     parser.add_argument("--cap", type=int)
-    parser.add_argument("--noise-mv", type=float, default=NOISE_MV)
-    parser.add_argument("--step-mv", type=float, default=STEP_MV)
-    parser.add_argument("--reference-mv", type=float, default=REFERENCE_MV)
-    parser.add_argument("--offset-mv", type=float)
+    parser.add_argument("--table", default=NOISE_TABLE, help="noise table, benches/logic/noise_table.txt unless given")
     args = parser.parse_args(argv)
     if args.log:
         lead, cap = rtl_counts(args.log)
@@ -123,8 +142,7 @@ def main(argv=None):
         lead, cap = args.lead, args.cap
     else:
         parser.error("give --log, or --lead and --cap")
-    return report(lead, cap, noise_mv=args.noise_mv, step_mv=args.step_mv,
-                  reference_mv=args.reference_mv, offset_mv=args.offset_mv)
+    return report(lead, cap, read_corners(args.table))
 
 
 if __name__ == "__main__":

@@ -32,8 +32,8 @@ def test_known_answer(tmp_path, capsys):
     rtl = write(tmp_path / "rtl.log", RESET_LOG.format(wrong=0, unknowns=2))
     gate = write(tmp_path / "gate.log", RESET_LOG.format(wrong=1, unknowns=5))
     result = logic.figures(calibration, [("RTL", rtl), ("gate netlist", gate)])
-    # a check of one firing passes with no tone as often as the step is beaten
-    no_tone = tone_check.check_rates(1, 1)[0]
+    # a check of one firing passes with no tone as often as the step is beaten, at the worst corner
+    no_tone = max(tone_check.check_rates(1, 1, **inputs)[0] for inputs in tone_check.read_corners().values())
     assert result["failures"] == 4 and result["reset_unknowns"] == 7 and result["yield_low_isolation"] == 6
     assert result["check_no_tone_pass"] == pytest.approx(no_tone)
     printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]

@@ -67,8 +67,27 @@ def test_bad_counts_fail(arguments):
     dict(noise_mv=0.0), dict(step_mv=-1.0), dict(reference_mv=float("nan")), dict(offset_mv=-0.1),
 ])
 def test_bad_inputs_fail(inputs):
+    good = dict(noise_mv=2.0, step_mv=1.0, reference_mv=3.0, offset_mv=0.5)
     with pytest.raises(CheckError):
-        check_rates(2, 5, **inputs)
+        check_rates(2, 5, **{**good, **inputs})
+
+
+def test_table_gives_every_corner(tmp_path):
+    table = tmp_path / "noise_table.txt"
+    table.write_text("# header\nalpha 1.0 0.3 0.2 50 40 200 17.6\nbeta 2.0 0.7 0.4 50 45 110 17.6\n")
+    corners = tone_check.read_corners(table)
+    assert corners["beta"] == dict(noise_mv=50.0, step_mv=45.0, reference_mv=110.0, offset_mv=17.6)
+    no_tone, refused = tone_check.report(5, 31, corners)
+    assert refused == pytest.approx(check_rates(5, 31, **corners["beta"])[1])
+    assert no_tone == max(check_rates(5, 31, **inputs)[0] for inputs in corners.values())
+
+
+@pytest.mark.parametrize("line", ["alpha 1.0 0.3 0.2 50 40 200", "alpha 1.0 0.3 0.2 50 x 200 17.6"])
+def test_short_table_line_fails(tmp_path, line):
+    table = tmp_path / "noise_table.txt"
+    table.write_text(line + "\n")
+    with pytest.raises(CheckError):
+        tone_check.read_corners(table)
 
 
 def test_bad_probability_fails():

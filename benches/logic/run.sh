@@ -25,7 +25,8 @@ cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # calibration bench
 iverilog -g2012 -Wall -o "$run/calibration.vvp" rtl/cal_fsm.sv benches/logic/tb_calibration.sv
-vvp -n "$run/calibration.vvp" +ring_table=benches/logic/ring_table.txt > "$run/calibration.log" 2>&1 \
+vvp -n "$run/calibration.vvp" +ring_table=benches/logic/ring_table.txt \
+    +noise_table=benches/logic/noise_table.txt > "$run/calibration.log" 2>&1 \
     || { tail -5 "$run/calibration.log" >&2; echo "error: the calibration bench did not finish" >&2; exit 1; }
 grep -E -A1 '^FAIL' "$run/calibration.log" | head -40 || true
 

@@ -80,24 +80,30 @@ module tb_calibration;
     localparam int MAX_FIRES = 32;
 
     // yield inputs
-    // Today's figures of the calibration analog: the single-firing trip error at
-    // -3 dBm is the worse of tt (2.25 dB) and ss_hot (2.63 dB) from `make noise` at
-    // d77acb8, the offset sigma is cal_threshold's at -3 dBm (0.72 dB, 30 samples
-    // at tt), and the tone check's step is 6.5 mV on latp against latn against
-    // 10.9 mV of reference swing at -3 dBm at ff_hot (the threshold deck's probe
-    // runs). Every corner takes the same figures. +trip_error_db, +offset_db and
-    // +check_ratio replace them.
+    // Each corner takes its own figures of the calibration analog from the noise
+    // table (arbmeas/noise_table.py): the single-firing trip error at -3 dBm from
+    // the noise estimate, the offset sigma after the storage as a voltage on the
+    // latch inputs over the corner's own slope, and the tone check's step against
+    // the reference swing at -3 dBm. +trip_error_db, +offset_db and +check_ratio
+    // replace them at every corner.
     localparam real TRIP_DB = 24.08;
     localparam real LIMIT_DB = 20.0;
     localparam real YIELD_TONE_DBM = -3.0;
-    real trip_error_db = 2.63;
-    real offset_db = 0.72;
-    real check_ratio = 6.5 / 10.9;
+    real trip_error_db = 0.0;
+    real offset_db = 0.0;
+    real check_ratio = 0.0;
+    bit  trip_error_given;
+    bit  offset_given;
+    bit  check_ratio_given;
     int yield_cases = 10_000;
     localparam int MAX_CORNERS = 32;
     string corner_name [MAX_CORNERS];
     real corner_ratio_db [8 * MAX_CORNERS];       // corner, then code
     real corner_isolation_db [8 * MAX_CORNERS];
+    real corner_trip_error_db [MAX_CORNERS];
+    real corner_offset_db [MAX_CORNERS];
+    real corner_check_ratio [MAX_CORNERS];
+    bit  corner_noise_read [MAX_CORNERS];
     int corners = 0;
 
     // analog model
@@ -551,9 +557,9 @@ module tb_calibration;
         tone_dbm = YIELD_TONE_DBM;
         tone_on = 1'b1;
         reference_at_trip_mv = $pow(10.0, -YIELD_TONE_DBM / 10.0);
-        check_mv = check_ratio;
-        offset_mv = offset_db * slope * gauss();
-        draw_noise(trip_error_db * slope);
+        check_mv = check_ratio_given ? check_ratio : corner_check_ratio[index];
+        offset_mv = (offset_given ? offset_db : corner_offset_db[index]) * slope * gauss();
+        draw_noise((trip_error_given ? trip_error_db : corner_trip_error_db[index]) * slope);
     endtask
 
     task automatic describe();
@@ -763,6 +769,48 @@ module tb_calibration;
         end
     endtask
 
+    // noise table
+    // Lines from arbmeas/noise_table.py: a corner's name, one firing's trip error,
+    // the offset sigma (both dB) and the check's step over the swing. Every corner
+    // of the ring table must have its line.
+    task automatic read_noise_table(input string path);
+        int file = $fopen(path, "r");
+        string line;
+        string name;
+        real values [3];
+        int read;
+        int found;
+        if (file == 0) begin
+            failures++;
+            $display("FAIL cannot open the noise table %s", path);
+            return;
+        end
+        while ($fgets(line, file)) begin
+            if (line.len() < 2 || line.substr(0, 0) == "#")
+                continue;
+            read = $sscanf(line, "%s %f %f %f", name, values[0], values[1], values[2]);
+            found = -1;
+            for (int index = 0; index < corners; index++)
+                if (corner_name[index] == name)
+                    found = index;
+            if (read != 4 || found < 0 || values[0] <= 0.0 || values[1] <= 0.0 || values[2] <= 0.0) begin
+                failures++;
+                $display("FAIL noise table line not read: %s", line);
+                continue;
+            end
+            corner_trip_error_db[found] = values[0];
+            corner_offset_db[found] = values[1];
+            corner_check_ratio[found] = values[2];
+            corner_noise_read[found] = 1'b1;
+        end
+        $fclose(file);
+        for (int index = 0; index < corners; index++)
+            if (!corner_noise_read[index]) begin
+                failures++;
+                $display("FAIL no line for corner %s in the noise table %s", corner_name[index], path);
+            end
+    endtask
+
     int applied [8];
 
     task automatic run_yield();
@@ -820,6 +868,7 @@ module tb_calibration;
     int reset_cases = 300;
     int refusal_cases = 100;
     string table_path;
+    string noise_table_path;
 
     initial begin
         code_lead = dut.LEAD;
@@ -827,19 +876,27 @@ module tb_calibration;
         check_lead = dut.CHECK_LEAD;
         check_cap = dut.CHECK_CAP;
         if ($value$plusargs("yield_cases=%d", yield_cases)) ;
-        if ($value$plusargs("trip_error_db=%f", trip_error_db)) ;
-        if ($value$plusargs("offset_db=%f", offset_db)) ;
-        if ($value$plusargs("check_ratio=%f", check_ratio)) ;
+        trip_error_given = $value$plusargs("trip_error_db=%f", trip_error_db);
+        offset_given = $value$plusargs("offset_db=%f", offset_db);
+        check_ratio_given = $value$plusargs("check_ratio=%f", check_ratio);
         if (!$value$plusargs("ring_table=%s", table_path))
             table_path = "benches/logic/ring_table.txt";
+        if (!$value$plusargs("noise_table=%s", noise_table_path))
+            noise_table_path = "benches/logic/noise_table.txt";
         read_table(table_path);
+        read_noise_table(noise_table_path);
         planned = model_cases + no_tone_cases + 512 + abort_cases + restart_cases + reset_cases
                   + refusal_cases + corners * yield_cases;
         $display("seed %h, %0d cases planned", random_state, planned);
         $display("cal_fsm lead %0d cap %0d", code_lead, code_cap);
         $display("cal_fsm check lead %0d cap %0d", check_lead, check_cap);
-        $display("yield inputs: %.2f dB a firing and %.2f dB of offset sigma at %.0f dBm, check step %.3f of the reference swing, %0d calibrations a corner",
-                 trip_error_db, offset_db, YIELD_TONE_DBM, check_ratio, yield_cases);
+        $display("yield inputs at %.0f dBm, %0d calibrations a corner", YIELD_TONE_DBM, yield_cases);
+        for (int index = 0; index < corners; index++)
+            $display("yield inputs %s: %.3f dB a firing, %.3f dB of offset sigma, check step %.3f of the reference swing",
+                     corner_name[index],
+                     trip_error_given ? trip_error_db : corner_trip_error_db[index],
+                     offset_given ? offset_db : corner_offset_db[index],
+                     check_ratio_given ? check_ratio : corner_check_ratio[index]);
 
         // power-up reset with every input driven
         #130;

@@ -141,12 +141,13 @@ The best code for the band on the transistors is 5.
 ## Calibration against tone level and frequency
 
 Each case runs rtl/cal_fsm.sv in Icarus (benches/model/cal_driver.sv) against a comparator
-that answers from a table. The detector pair compares v(rx) with v(tx) through the 3-of-48
-divider, so a code fails when the model's tx-to-rx voltage ratio at the tone frequency lies
-below the trip, and the pair comparison of an even run fails when the upper code's ratio is
-the lower. With a 50-ohm PA and LNA that ratio is |1 + S22| / |S32|. The |1 + S22| term
-moves it away from the TX-to-RX rejection by -3.7 to +2.5 dB over the codes and
-corners at 2.45 GHz.
+that answers from a table. The detector pair compares v(rx) with v(tx) through the 6-of-96
+divider, whose trip is 20 log(96/6) = 24.08 dB (these records were run on the 3-of-48 divider
+of commit 1ab271f, which has the same ratio), so a code fails when the model's tx-to-rx
+voltage ratio at the tone frequency lies below the trip, and the pair comparison of an even
+run fails when the upper code's ratio is the lower. With a 50-ohm PA and LNA that ratio
+is |1 + S22| / |S32|. The |1 + S22| term moves it away from the TX-to-RX rejection by -3.7
+to +2.5 dB over the codes and corners at 2.45 GHz.
 
 The trip is the nominal 24.08 dB plus the error that copies of benches/threshold.sp find at
 each tone level with mismatch off (searches at -8 and -6, -5 and -4, and -3 and 0 dBm). The
