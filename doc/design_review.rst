@@ -272,8 +272,9 @@ Review of the revision after the drawn core
 
 The revision after the drawn core sets budgets for the calibration's decisions, the extraction and
 the coil. Its review worked five cases by hand and with short runs (V1 to V5), and two more were
-measured at the same review (V6, V7). The calibration and extraction findings are worked in with
-those blocks, so only the ones that bear on CI's runs are listed here.
+measured at the same review (V6, V7). The review of the drawn core and its calibration that led to
+it found E1 to E5 in the calibration analog. The extraction and coil findings are not built yet and
+are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +285,77 @@ those blocks, so only the ones that bear on CI's runs are listed here.
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - One decision carried 2.25 dB rms of noise at -3 dBm (2.63 dB at ss_hot), and only silent
+       benches judged the calibration.
+     - serious
+     - A stronger tap (E3), gain after the storage (E4), a settled storage (E5) and counted
+       decisions in cal_fsm. One firing now carries 0.88 to 2.01 dB at the four corners and 1.03
+       to 2.32 dB over the crossings.
+     - `make noise` and `make noise-table` (doc/calibration-analog.md, doc/calibration-decisions.md);
+       the noise transient at tt fitted 1.04 dB against the 1.06 dB that its sources carry
+       (doc/noise-transient.md); the calibration_yield row, met at 4 of 10,000. The tone check's
+       share stays open (E2).
+   * - E2
+     - The tone check was a one-sigma test: without a tone it passed about one time in six, and a
+       -3 dBm tone at ff_hot was refused about a quarter of the time.
+     - serious
+     - The step is now about half of ff_hot's least swing at -3 dBm (45 mV against 110 mV on the
+       latch inputs), and the check is counted (CHECK_LEAD 5, CHECK_CAP 31).
+     - no_tone_cal_err, met 64 of 64. The closed-form rows tone_check_no_tone_pass (2.4e-2 at
+       ff_cold) and tone_check_tone_refused (9.9e-3 at ss_hot_mim_low) miss 1e-4 and stay open in
+       signoff/pending, because the offset after the storage is drawn once a calibration
+       (doc/notes/cal-tone-check-offset.md).
+   * - E3
+     - The sense tap gave the detector gate 0.38 of rx, 2.8 mV of swing at the trip.
+     - serious
+     - 96 sense units, the reference 6 from tx and 90 to ground, 13 by 13 um gate MIMs; the rx
+       branch's end capacitor at r2 reduced from 0.13 to 0.112 pF.
+     - benches/tap_gain.sp (outside CI): 0.534 at tt, 0.577 and 0.572 at ss_cold and ss_hot, 0.482
+       at ff_hot, which misses 0.5 (doc/notes/tap-gate-fraction.md); rx_il and rx_iso in .ci/run.
+   * - E4
+     - The gain after the storage was 1.3 to 3.4 ahead of a StrongARM with a few millivolts of
+       offset, which left cal_threshold at 29 of 30.
+     - serious
+     - A second stage of gain 9.7 to 12.3 with its pole at 3.4 to 4.9 ns, and no output capacitor.
+     - cal_threshold, 30 of 30 at -3 dBm (-0.375 to +0.875 dB) and at 0 dBm (-0.375 to
+       +0.375 dB); cal_threshold_nominal at every corner (doc/calibration-analog.md).
+   * - E5
+     - The storage opened with the chain settled to 80.5 percent (84.1 at ss_hot).
+     - moderate
+     - The detectors' auto-zero ends by a timer about 30 to 50 ns after the clock rises, so the chain
+       has 122 to 155 ns before azc falls. A chain that was simply made faster raised the noise
+       bandwidth (doc/notes/cal-chain-settling.md).
+     - The noise bench's kick: the storage misses 0.12 to 0.61 percent of a hold step at the four
+       corners.
+   * - V1
+     - A doubled tap grounded through its switch outside a calibration would cost about 0.2 dB of
+       receive loss (0.56 dB at ss_hot as drawn).
+     - serious
+     - The tap switches are gated by enb, so the taps float while the bias is off. Floating, the
+       tap costs 0.011 dB at ss_hot, judged in the receiver's own state.
+     - doc/notes/tap-grounded-receive-loss.md (sparam_rx on the extracted core); rx_il, rx_iso,
+       tx_il and tx_iso at every corner in .ci/run.
+   * - V3
+     - 10,000 seeded calibrations cannot show 99.99 percent.
+     - moderate
+     - The counted tone check's two rates in closed form (arbmeas/tone_check.py), each at most 1e-4,
+       and the sweep by Monte Carlo at each corner's own noise and offset, at most 4 of 10,000.
+     - calibration_yield, met at 4 of 10,000 (ff_hot_low_supply and ss_hot_mim_low); the two
+       tone-check rows, open (E2).
+   * - V4
+     - A noise transient at the trip plus and minus 1 dB is decided by the trip's offset and by
+       counting.
+     - moderate
+     - Offset and sigma fitted together from both error rates at one sigma either side, 120
+       decisions a side, as a make target outside CI.
+     - `make noise-transient` (doc/noise-transient.md): 1.043 +- 0.092 dB fitted, 0.98 of what the
+       sources carry; the step converged at 80 ps against 40 ps.
+   * - V5
+     - Chopping does nothing on a silent bench.
+     - moderate
+     - No chopping; the gain-8 second stage of E4.
+     - cal_threshold, 30 of 30.
    * - V2
      - At 3.3 CPU-minutes a microsecond of calibration, counted decisions and a later storage
        release would take a top run to 45 to 50 CPU-minutes and CI past 120 minutes.

@@ -1,6 +1,6 @@
 * clocked comparator: preamp with output offset storage, second stage, StrongARM and SR latch
 
-* The latch fires on the rising clock. About 6 ns later az and azc rise and the chain
+* The latch fires on the rising clock. About 8 ns later az and azc rise and the chain
 * auto-zeroes. The controls then fall in order: the detector gate-drain switches (az) about
 * 35 ns after the rise, the storage switches (azc) about 70 ns after the clock falls, and the
 * tap grounds 3 ns after those. So the storage takes the detectors' own switch charge and
@@ -70,7 +70,7 @@ Cnazb1 nazb1 vss 1f
 Cazb azb vss 1f
 
 * az end timer
-* The detectors' auto-zero ends about 40 ns after the clock rises rather than at its fall,
+* The detectors' auto-zero ends 30 to 50 ns after the clock rises rather than at its fall,
 * while the storage still opens after the fall. The chain then has about 130 ns to settle on
 * the hold nodes' frozen kT/C before the storage takes it. The timer charges through 300k
 * while the clock is high and is reset at once while it is low.
@@ -113,7 +113,7 @@ XMazna az azdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMaznb az az_live vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cnaz1 naz1 vss 1f
 
-* azc = az, held about 40 ns past its fall
+* azc = the clock's az, held 50 to 110 ns past the clock's fall
 * The detectors' own switch charge needs several of their time constants to settle, so the
 * storage and the tap grounds stay on into the first settling cycle. A pmos charges the
 * hold node while az is high and 300k discharges it once az falls.

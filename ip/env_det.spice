@@ -207,7 +207,7 @@ XCshunt90 tapref vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * tap to gate, 350 fF each, about 3.4 times the gate node
 * 10 by 10 um left 0.48 of rx on the gate at tt. A larger MIM than 13 by 13 um would slow the
-* gate's 5k pole in the auto-zero loop toward the loop's own 4 ns.
+* gate's pole behind its 2k feed in the auto-zero loop toward the loop's own one.
 XCgatesense csense gsense sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XCgateref cref gref sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 

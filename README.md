@@ -162,7 +162,10 @@ The receive-mode spread table, the RF benches at the crossings and the loss brea
 | `make cancellation` | the ring's two-path cancellation expression from each path's gain and phase against ngspice's isolation, every code and corner | doc/cancellation.md |
 | `make model-records` | the Verilog-A model in place of the core: compression, isolation from 2.3 to 2.6 GHz at every code, and the calibration against tone level and frequency (about 37 CPU-minutes) | doc/model_records.md |
 | `make step-convergence` | every carrier transient (top, threshold, no_tone, compression, switching) at tt at its kept step and at half of it, the top also at a quarter, and the ring's rejection at fixed steps with the tone as given and pre-warped (about 35 CPU-minutes) | printed, recorded in doc/step-convergence.md |
-| `make noise` | the calibration chain's noise at the latch inputs from .noise in the decision phase, referred to the trip in dB, at tt and ss_hot (about 1 CPU-minute a corner) | doc/calibration-analog.md |
+| `make noise` | the calibration chain's noise at the latch inputs from .noise in the decision phase, referred to the trip in dB, at the four corners (about 1 CPU-minute a corner) | doc/calibration-analog.md |
+| `make noise-table` | the noise estimate and the no-tone bench with 16 samples at the four corners and every crossing, written as each corner's single-firing noise, offset and tone-check step for the logic bench's yield mode and the closed-form tone check (about 25 CPU-minutes) | benches/logic/noise_table.txt |
+| `make ring-table` | sparam_rx on the extracted core at the four corners and every crossing, written as each code's detector ratio and band-worst isolation for the logic bench's yield mode (about 2 CPU-minutes a corner) | benches/logic/ring_table.txt |
+| `make noise-transient-sources`, then `make noise-transient` | the calibration analog at tt with seeded noise sources sized from the estimate, fired either side of the trip, with offset and sigma fitted from the two error rates (about 24 CPU-minutes) | benches/noise_transient_sources.sp, recorded in doc/noise-transient.md |
 | `make flow` | cal_fsm through the stock OpenROAD flow for sky130hd to a routed block, timed at the slow and fast corners with a 5 percent derate (about 3 CPU-minutes) | build/flow |
 
 The layout is drawn by `make layout` into build/, which CI does before the sign-off, and `make layout-image` remakes doc/img/sw_core_layout.png.

@@ -59,18 +59,26 @@ The receive path is detuned while a calibration sweeps the codes, so no signal s
 
 ## Calibration
 
-A calibration starts on a rising edge of cal_start with tx_en low, a running clk and the tone at tx. The bias is turned on, the comparator is auto-zeroed once with the bias settled, and one decision with the sense tap grounded checks that a tone is present. The codes 0 to 7 are then applied in turn with one decision each. A decision passes when the leakage at rx lies below the trip, which is a TX-to-RX rejection of 24.08 dB set by a ratio of MIM capacitors (48 to 3). The centre of the longest run of passing codes is applied, the lowest run on a tie. For a run of even length the two middle codes are compared directly (the comparator is auto-zeroed with the taps live at the lower one and decides at the upper one) and the code that leaks less is kept.
+A calibration starts on a rising edge of cal_start with tx_en low, a running clk and the tone at tx. The bias is turned on, the comparator is auto-zeroed once with the bias settled, and a tone check with the sense tap grounded confirms that a tone is present. The codes are then applied in turn from 0. A decision passes when the leakage at rx lies below the trip, which is a TX-to-RX rejection of 24.08 dB set by a ratio of MIM capacitors (96 to 6). The centre of the longest run of passing codes is applied, the lowest run on a tie. For a run of even length the two middle codes are compared directly (the comparator is auto-zeroed with the taps live at the lower one and decides at the upper one) and the code that leaks less is kept. The sweep stops once the codes above cannot make a longer run.
 
-| Phase | Cycles | What happens |
+Every decision is counted, because one firing of the comparator carries 0.9 to 2.3 dB rms of noise at a -3 dBm tone. The comparator fires once every three cycles until one answer leads the other by a set count, or a cap is reached, and a cap without a lead counts as fail.
+
+| Decision | Lead | Cap (firings) |
+|---|---|---|
+| Tone check | 5 | 31 |
+| Each code of the sweep | 2 | 5 |
+| Each vote of the pair comparison | 2 | 5 |
+
+| Phase | Cycles, without noise | What happens |
 |---|---|---|
 | Start | 2 to 3 | cal_start passes a two-flip-flop synchroniser, then bias_en is asserted |
 | Bias start-up | 8 | bias settles, and the comparator fires once to auto-zero |
-| Tone check | 6 | tone_chk is asserted, one decision with the sense tap grounded and an offset toward fail |
-| Sweep | 26 | codes 0 to 7, three cycles each (two to settle, one decision), and two to read the last decision |
+| Tone check | 3 to reach the first firing, then 3 a firing | tone_chk is asserted, decisions with the sense tap grounded and an offset toward fail |
+| Sweep | 2, then 6 a code | codes from 0 up, two firings each when none is contested |
 | Decision | 1 | an odd run's centre is applied with cal_done |
-| Pair comparison | 9 | even run only, az_live is asserted at the lower middle code and the upper one is decided |
+| Pair comparison | 17 | even run only, two votes at az_live |
 
-At 10 MHz a calibration takes 41 cycles (4.1 us) from bias_en to cal_done for an odd run and 50 cycles (5.0 us) for an even run. The start synchroniser adds 0.2 to 0.3 us ahead of that, so the longest calibration ends 5.3 us after cal_start.
+At 10 MHz and without noise a calibration takes 65 cycles (6.5 us) from bias_en to cal_done at tt, where codes 0 to 5 are fired, 77 cycles for an odd run that takes every code, 94 for an even run that takes every code, and 26 for a calibration refused by the tone check. A contested decision adds three cycles a firing. Under the noise of the comparator a calibration at -3 dBm takes 62 to 102 cycles on average over the corners and crossings, and the longest of 10,000 seeded calibrations at any of them took 220 cycles (doc/calibration-decisions.md). The start synchroniser adds 0.2 to 0.3 us ahead of that.
 
 | Case | Outcome | trim[2:0] afterwards |
 |---|---|---|
@@ -83,12 +91,12 @@ At 10 MHz a calibration takes 41 cycles (4.1 us) from bias_en to cal_done for an
 
 cal_done and cal_err stay as they are until the next cal_start or reset. The bias is on only while a calibration runs.
 
-Two figures of the calibration do not meet the specification (rows cal_threshold and no_tone_cal_err below). Under mismatch the trip moved by +2.125 dB in 1 of 30 samples at a -3 dBm tone, against a limit of ±1.5 dB, and every sample was within ±0.875 dB at 0 dBm. With no tone, the tone check passed in 4 of 64 samples over the four corners, and such a calibration would go on to sweep with nothing to measure. Both come from the residual offset of the comparator's second stage and latch, and the attempts to remove it are recorded in [cal-threshold-offset](notes/cal-threshold-offset.md) and [cal-no-tone-offset](notes/cal-no-tone-offset.md). The comparator's decisions are also noise-limited. An estimate from .noise puts the trip's rms error at 2.25 dB at -3 dBm and 1.13 dB at 0 dBm at tt (2.63 and 1.32 dB at ss_hot), and the tone check's step at about one sigma of its noise ([cal-decision-noise](notes/cal-decision-noise.md), `make noise` at commit d77acb8). A calibration should therefore be run with the tone at 0 dBm where the system allows it, and only with the tone present.
+The trip meets cal_threshold in 30 of 30 mismatch samples at both tones, and a calibration without a tone ends in cal_err in 64 of 64 samples over the four corners (rows below). Under noise, the logic bench's model of the ring, detectors and comparator applied a code under 20 dB of band-worst isolation in at most 4 of 10,000 seeded calibrations at a -3 dBm tone at every corner and crossing (row calibration_yield). The counted tone check does not meet its own two rows. With no tone it passes in 2.4e-2 of calibrations at ff_cold, and it refuses a -3 dBm tone in 9.9e-3 at ss_hot_mim_low, against 1e-4 for each, because the comparator's offset after its storage is fixed for a calibration ([cal-tone-check-offset](notes/cal-tone-check-offset.md)). A refused calibration ends in cal_err and keeps its code, so it can be repeated. A tone at 0 dBm is preferred where the system allows it, and a calibration must only be started with the tone present.
 
 <!-- model records: calibration against tone level and frequency -->
 The calibration was also run against tone level and frequency, with cal_fsm in Icarus answered by the Verilog-A model's isolation at each code and the detector trip that copies of the threshold and no-tone benches find at each level ([model records](model_records.md), `make model-records` on 2026-12-23 at commit 1ab271f, mismatch off). At 2.45 GHz and 0 dBm it applies the same codes as the top bench at all four corners. With tones of -3 to 0 dBm every corner applies a code with at least 20 dB of isolation over 2.4 to 2.5 GHz for tone frequencies from 2.400 to 2.550 GHz, and at 2.45 GHz every corner does so from -6 dBm up.
 
-The tone should lie between -5 and 0 dBm at 2.45 GHz. Below that the tone check is the limit at ss_hot, where it fails at -5.94 dBm and passes at -5.75 dBm on a matched tx, so a calibration there ends in cal_err and keeps its code. A tone at 2.35 or 2.38 GHz puts the applied code one step off at the slow corners (19.7 dB at ss_cold and 18.6 dB at ss_hot on the transistors).
+These model records were made on the earlier comparator and 48-unit taps, and have not been made again on the present chain. The tone must lie between -3 and 0 dBm at 2.45 GHz, the range over which the rows above are judged. Below -3 dBm the tone check is not specified. A tone at 2.35 or 2.38 GHz puts the applied code one step off at the slow corners (19.7 dB at ss_cold and 18.6 dB at ss_hot on the transistors, on the earlier chain).
 <!-- end of model records -->
 
 ## Supply and current

@@ -11,3 +11,7 @@ Both corners have a code inside the nominal passing run whose detector ratio cle
 ## Fix
 
 LEAD 2 with CAP 5, and a cap without a lead decides fail, so a code must show its lead to join the run. That meets the row on the new chain's expected figures. On today's chain the row stays open until the chain's noise and offset are halved. Moving the trip up by about 0.5 dB, or the passing run's edges away from such codes, would be the next step if the new chain falls short.
+
+## Result
+
+On the retimed chain, with each corner's own noise and offset from benches/logic/noise_table.txt, LEAD 2 and CAP 5 apply a low-isolation code in at most 4 of 10,000 calibrations (ff_hot_low_supply and ss_hot_mim_low), which meets the row at its limit. tt_cold and tt_mim_high give 0, since their own noise (1.03 and 1.05 dB a firing) is half of the hottest corner's. Raising the trip was not needed (doc/calibration-decisions.md).
