@@ -80,6 +80,21 @@ So at ss_hot both tones' last decision moves between 80 and 40 ps and holds at 2
 
 In the .ci/run of commit bcf738d (2026-12-24, 8 cores, eight runs at once) a top run took 4.4 to 5.4 CPU-minutes (tt 5.0, ss_cold 5.2, ss_hot 5.2, ff_hot 5.0), a threshold run 1.1 to 1.5, a switching run about 1.0 and a compression run 0.65. The top and threshold runs took 1.2 to 1.3 times what they took in the table above (four at once, in an earlier session), and the switching and compression runs about the same.
 
+## Retimed calibration chain
+
+The carrier transients that hold the calibration analog were run again at tt at their kept step and at half of it once the taps, the detectors' auto-zero timer and the second stage had changed (circuits of commit c3e3ab7, nominal draw, 2026-12-24). Their decks did not change.
+
+| Bench | Kept step | Half step | Decisions at half the step | Figures, kept / half |
+|---|---|---|---|---|
+| top (`TOP_STEP=24e-12` for the half) | 48 ps, 5.9 CPU-min | 24 ps, 9.3 CPU-min | same firings, code 3 applied | route_db -2.182 / -2.179 dB, cal_idd_ua 78.255 / 78.254 uA, latch inputs within 10.8 mV against margins of 242 mV or more |
+| threshold (`benches/convergence.toml threshold_half` for the half) | 80 ps | 40 ps | same at both tones | error_db -0.125 / -0.125 dB at -3 and at 0 dBm |
+| no_tone (`no_tone_nominal` and `no_tone_half`) | 1 ns | 0.5 ns | check fails at both | check_margin_mv 50.001 / 49.993 mV |
+| noise_transient (doc/noise-transient.md) | 80 ps | 40 ps | 40 of 40 fired decisions the same | latch inputs 1.41 mV rms apart |
+
+At the slow corners the threshold's nominal trip still moves by one search decision between 80 and 40 ps: ss_hot -0.125 against +0.125 dB at both tones, ss_cold +0.375 against +0.625 dB at -3 dBm (+0.375 dB at both steps at 0 dBm), while ff_hot reads -0.125 dB at both. This stays open as threshold_step_spread.
+
+Two ways to cut the top bench's CPU were tried on the same run at tt and not kept. At a 64 ps step the error control cut steps where codes far from the null leak strongly, the frequency that the steps show the ring strayed by 60.8 MHz over a clock cycle, and arbmeas/top.py refused the record, after 5.7 CPU-minutes against 5.9 at 48 ps. With ngspice's device bypass (`.option bypass=1` in a copy of the calibration deck) the run took 4.4 CPU-minutes, but the calibration ended 1.7 us later with other decisions, so the bypass changes the answer.
+
 ## Co-simulation from a path with capitals
 
 A top run from a checkout at /work/CapsCheckout/ArbRingSwitch (commit 8d3e36b, `signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-24) passed its image to d_cosim as top_bench.vvp, calibrated to code 3 with cal_done and printed the same figures as the run from /work/main (route_db -2.2759 dB, cal_idd_ua 60.003 uA, iso_db 26.017 dB).
