@@ -27,6 +27,9 @@ VIEWS = {
     "model": "model",
     "logic.failures": "model",
     "logic.reset_unknowns": "RTL and gate netlist",
+    "logic.yield_low_isolation": "RTL against a model of the analog",
+    "logic.check_no_tone_pass": "closed form",
+    "logic.check_tone_refused": "closed form",
     "flow": "routed logic",
 }
 

@@ -362,14 +362,16 @@ are not listed here.
      - serious
      - The CPU comes from the bench first: xtrtol=7 and KLU, a 48 ps step with the tone pre-warped,
        and route windows that follow the end of the calibration, so a top run at tt takes about
-       3.9 CPU-minutes in place of 15.7 when run alone. The sequential stop, the faster chain and
-       the retimed window stay with the calibration's own change, inside the same budget.
-     - .ci/run's CPU table: the .ci/run of commit bcf738d (2026-12-24, 8 cores) took 24 minutes
-       and 159.2 CPU-minutes of ngspice (top 101.0 for 20 runs, threshold 44.1 for 34), about 6
-       percent over the 150 CPU-minute aim, and the same decks took 135.9 CPU-minutes on the
-       machine of an earlier .ci/run (55caa82) and 139.0 in the .ci/run of 7ecb3ec
-       (documentation only over bcf738d, same figures). Counting is not built yet, so this stays open
-       for the calibration's own change.
+       3.9 CPU-minutes in place of 15.7 when run alone. The sequential stop (a lead of 2 at each
+       code), the retimed storage in place of a later release and the tone-check step near half
+       the least swing came with the calibration's own change.
+     - .ci/run's CPU table. Before counting, the .ci/run of commit bcf738d took 159.2 CPU-minutes
+       and that of 7ecb3ec 139.0. With counted decisions (LEAD 2, CAP 5, CHECK_LEAD 5, CHECK_CAP 31)
+       the .ci/run of be354d2 (2026-12-24, 8 cores, clean clone) took 31 minutes and 169.5
+       CPU-minutes (top 124.3 for 20 runs, threshold 32.2), 13 percent over the aim, which stays
+       open in signoff/pending (ci_cpu_budget). A silent calibration is 65 cycles at tt, within the
+       budget of about 15 over 50, but 77 and 94 for runs over every code
+       (calibration_silent_length).
    * - V6
      - With xtrtol=7 the top bench's decisions moved with the step: at 48 ps codes 1 and 4 flipped
        and code 2 was applied (20.43 dB).

@@ -63,41 +63,44 @@ A calibration takes at most 5.0 us at 10 MHz from bias_en to cal_done: eight cyc
 
 The RF rows run on the drawn core: sw_core is laid out by layout/sw_core.py, extracted by Magic with C only and its straps and ground returns kept as kit metal resistors (doc/layout.md), and that netlist stands in for its schematic in every bench. The coils, sections, gate driver and calibration analog are not drawn and run from their SPICE netlists, and the threshold and no-tone benches hold no core at all. In the table, "extracted" marks a row whose bench holds the extracted core and "schematic" a row on SPICE netlists only. Note that signoff's own table says "on the schematic" for every row, while its notes list the cells it took from SPICE (every cell but sw_core). The schematic sw_core alone is no longer an RF view, because the ring is tuned to the drawn wiring (design review D2).
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit 7ecb3ec (2026-12-24), which ended SIGNOFF OPEN with every failed item on the pending list; the run of its parent bcf738d (same circuits and benches) printed the same figures. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -25 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with high res and cap at the slow corners and low at the fast one. Every figure comes from the `signoff run` inside `.ci/run` on a clean clone of commit be354d2 (2026-12-24), which ended SIGNOFF OPEN with every failed item on the pending list. Mismatch rows use fixed seeds at tt (16 samples for the top, 30 for the threshold) and 16 samples at every corner for the no-tone row.
 
 | Row | Figure | Limit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| tx_il | sparam_tx.il_db | at most 2.5 dB | extracted | 1.809 | 1.913 | 1.993 | 1.909 | met |
-| tx_iso | sparam_tx.iso_db | at least 25 dB | extracted | 43.68 | 43.62 | 39.26 | 41.80 | met |
-| rx_il | top.rx_il_db | at most 3.0 dB | extracted | 2.338 | 2.495 | 2.581 | 2.291 | met |
-| rx_iso | top.iso_db | at least 20 dB | extracted | 26.02 | 27.12 | 25.53 | 25.93 | met |
-| rx_iso_mismatch | top.iso_db, 16 samples at tt | at least 20 dB | extracted | 26.03 to 26.06 | | | | met, none in cal_err |
-| rx_iso_untrimmed | top.iso_untrimmed_db | printed | extracted | 22.12 | 14.44 | 13.98 | 22.94 | printed |
+| tx_il | sparam_tx.il_db | at most 2.5 dB | extracted | 1.810 | 1.915 | 1.995 | 1.908 | met |
+| tx_iso | sparam_tx.iso_db | at least 25 dB | extracted | 43.71 | 43.63 | 39.28 | 41.83 | met |
+| rx_il | top.rx_il_db | at most 3.0 dB | extracted | 2.235 | 2.340 | 2.393 | 2.211 | met |
+| rx_iso | top.iso_db | at least 20 dB | extracted | 26.28 | 27.53 | 25.90 | 26.08 | met |
+| rx_iso_mismatch | top.iso_db, 16 samples at tt | at least 20 dB | extracted | 26.25 to 26.28 | | | | met, none in cal_err |
+| rx_iso_untrimmed | top.iso_untrimmed_db | printed | extracted | 22.41 | 14.83 | 14.25 | 23.04 | printed |
 | tx_compression | compression.comp20_db | at most 1.0 dB | extracted | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
-| switch_time | switching.settle_ns | at most 50 ns | extracted | 7.37 | 6.56 | 7.78 | 7.78 | met |
-| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 60.00 | | | | met |
-| cal_threshold | threshold.error_db, 30 samples at tt | -1.5 to 1.5 dB | schematic | -1.375 to +2.125 | | | | missed in 1 of 30 (pending) |
-| cal_threshold_nominal | threshold.error_db, mismatch off | -1.5 to 1.5 dB | schematic | -0.125 | +0.125 | +0.625 to +0.875 | -0.125 | met |
-| no_tone_cal_err | no_tone.check_fail, 16 samples | at least 1 | schematic | 16 of 16 | 14 of 16 | 15 of 16 | 15 of 16 | missed in 4 of 64 (pending) |
-| function_typical | top.route_db, tt only | at least -3.0 dB | extracted | -2.276 | | | | met |
-| function | top.route_db | at least -3.0 dB | extracted | -2.276 | -2.438 | -2.507 | -2.208 | met |
-| model_agreement | model.iso_error_db | at most 2.0 dB | model | 0.532 | 0.814 | 0.663 | 0.255 | met |
+| switch_time | switching.settle_ns | at most 50 ns | extracted | 7.37 | 6.97 | 8.19 | 8.19 | met |
+| cal_current | top.cal_idd_ua, tt only | at most 100 uA | extracted | 78.26 | | | | met |
+| cal_threshold | threshold.error_db, 30 samples at tt | -1.5 to 1.5 dB | schematic | -0.375 to +0.875 | | | | met |
+| cal_threshold_nominal | threshold.error_db, mismatch off | -1.5 to 1.5 dB | schematic | -0.125 | +0.375 | -0.125 | -0.125 | met |
+| no_tone_cal_err | no_tone.check_fail, 16 samples | at least 1 | schematic | 16 of 16 | 16 of 16 | 16 of 16 | 16 of 16 | met |
+| function_typical | top.route_db, tt only | at least -3.0 dB | extracted | -2.182 | | | | met |
+| function | top.route_db | at least -3.0 dB | extracted | -2.182 | -2.289 | -2.324 | -2.131 | met |
+| model_agreement | model.iso_error_db | at most 2.0 dB | model | 0.566 | 0.814 | 0.733 | 0.245 | met |
 | logic_failures | logic.failures | 0 | RTL against a model of the analog | 0 | | | | met |
 | logic_reset_unknowns | logic.reset_unknowns | 0 | RTL and gate netlist | 0 | | | | met |
+| calibration_yield | logic.yield_low_isolation, worst of 15 corners and crossings | at most 4 of 10,000 | RTL against a model of the analog | 4 | | | | met |
+| tone_check_no_tone_pass | logic.check_no_tone_pass, worst corner or crossing | at most 1e-4 | closed form | 2.38e-2 | | | | missed (pending) |
+| tone_check_tone_refused | logic.check_tone_refused, worst corner or crossing | at most 1e-4 | closed form | 9.86e-3 | | | | missed (pending) |
 | flow_violations | flow.violations | 0 | routed logic | 0 | | | | met |
-| flow_setup_slack | flow.setup_slack_ns, slow and fast, 5% derate | at least 0 ns | routed logic | 77.07 | | | | met |
-| flow_hold_slack | flow.hold_slack_ns, slow and fast, 5% derate | at least 0 ns | routed logic | 0.231 | | | | met |
-| p1db_24dbm (stretch) | compression.comp24_db | at most 1.0 dB | extracted | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met |
-| rx_iso_28db (stretch) | top.iso_db, tt only | at least 28 dB | extracted | 26.02 | | | | missed |
+| flow_setup_slack | flow.setup_slack_ns, slow and fast, 5% derate | at least 0 ns | routed logic | 76.93 | | | | met |
+| flow_hold_slack | flow.hold_slack_ns, slow and fast, 5% derate | at least 0 ns | routed logic | 0.274 | | | | met |
+| p1db_24dbm (stretch) | compression.comp24_db | at most 1.0 dB | extracted | 0.0068 | 0.0075 | 0.0107 | 0.0081 | met |
+| rx_iso_28db (stretch) | top.iso_db, tt only | at least 28 dB | extracted | 26.28 | | | | missed |
 
-The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only, and is 48.54 uA of analog supply current from the calibration transient plus 11.47 uA of logic current from OpenSTA's report_power on the synthesized cal_fsm with the activity of the same calibration replayed in Icarus. The routed block would add about 9.5 uA to that (doc/notes/logic-current-clock-tree.md). The model row sets the Verilog-A model (ip/sw_unit.va, compiled by OpenVAF) against the transistors with the extracted core at every code, with its on-resistance and off-state values taken from runs of that core at the same corner, and its worst code is the deepest null at each corner (3, 2, 2 and 5). The logic bench checks cal_fsm's applied code and flags against the calibration rule over 5212 cases of a model of the ring, detectors and comparator, with fixed seeds, and the reset test finds no unknown output on the RTL or the gate netlist. The flow rows come from the stock OpenROAD flow for sky130hd (flow/run.sh) and OpenSTA at ss_100C_1v60 and ff_n40C_1v95. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run:
+The threshold figures are in dB of TX-to-RX rejection from the nominal trip of 24.08 dB, the worse of a -3 dBm and a 0 dBm tone, with a search step of 0.25 dB. The calibration current is judged at tt only, and is 62.05 uA of analog supply current from the calibration transient plus 16.20 uA of logic current from OpenSTA's report_power on the synthesized cal_fsm with the activity of the same calibration replayed in Icarus. The routed block added about 9.5 uA to the logic's part when it was measured on the earlier logic without counting (doc/notes/logic-current-clock-tree.md), and it has not been measured again. The model row sets the Verilog-A model (ip/sw_unit.va, compiled by OpenVAF) against the transistors with the extracted core at every code, with its on-resistance and off-state values taken from runs of that core at the same corner, and its worst code is the deepest null at each corner (3, 2, 2 and 5). The logic bench checks cal_fsm's applied code, flags and firings against the calibration rule and its counted decisions over the cases of a model of the ring, detectors and comparator, with fixed seeds, and the reset test finds no unknown output on the RTL or the gate netlist. Its yield mode runs 10,000 seeded calibrations under noise at a -3 dBm tone on each of the 15 corners and crossings, with each code's detector ratio and band-worst isolation from benches/logic/ring_table.txt (`make ring-table`) and each corner's single-firing noise, offset and tone-check step from benches/logic/noise_table.txt (`make noise-table`). The two tone-check rows are exact sums over the counted check's paths on the same noise table (arbmeas/tone_check.py), at the worst corner or crossing (doc/calibration-decisions.md). The flow rows come from the stock OpenROAD flow for sky130hd (flow/run.sh) and OpenSTA at ss_100C_1v60 and ff_n40C_1v95. Four planted faults, each a patch that signoff applies to a copy, were caught in the same run:
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/divider_tap_count.patch | five MIM units in the reference divider's tap in place of three | cal_threshold_nominal |
+| tests/faults/divider_tap_count.patch | ten MIM units in the reference divider's tap in place of six | cal_threshold_nominal (-3.75 dB, the trip below the search span) |
 | tests/faults/ring_unit_fingers.patch | ring units of 18 fingers in place of 20, which raises the model's on-resistance | ring_node_on_resistance (signoff/sw_core.toml) |
 | tests/faults/trim_via_missing.patch | via2 left out of every trim switch's drain stack in the drawn core | LVS (signoff/sw_core.toml) |
-| tests/faults/tie_last_run.patch | the run search keeps the last of equal runs | logic_failures |
+| tests/faults/tie_last_run.patch | the run search keeps the last of equal runs | logic_failures (1556) |
 
 The ring-unit slip raises a unit's on-resistance by about a ninth. tx_il keeps 0.5 dB of room at its worst corner, so the slip is aimed at the core's on-resistance row, and the RF rows were not run on the slipped copy. The model takes its values from the slipped core, so model_agreement follows it rather than flagging it.
 
@@ -107,14 +110,14 @@ What the top bench saw at each corner (the passing run of codes and the applied 
 
 | Corner | Passing codes | Applied | Best | Isolation at applied code |
 |---|---|---|---|---|
-| tt | 2 to 4 | 3 | 3 | 26.02 dB |
-| ss_cold | 1 to 3 | 2 | 2 | 27.12 dB |
-| ss_hot | 1 to 3 | 2 | 2 | 25.53 dB |
-| ff_hot | 4 to 6 | 5 | 5 | 25.93 dB |
+| tt | 2 to 4 | 3 | 3 | 26.28 dB |
+| ss_cold | 1 to 3 | 2 | 2 | 27.53 dB |
+| ss_hot | 1 to 3 | 2 | 2 | 25.90 dB |
+| ff_hot | 4 to 6 | 5 | 5 | 26.08 dB |
 
-Every one of the 16 mismatch samples at tt passed its tone check and applied code 3 with cal_done. At ss_hot code 3 passed by 5.4 mV at the latch inputs, the smallest margin of any decision, where the run of 0e12435 failed it: its v(tx)/v(rx) is 24.09 dB at 2.45 GHz, on the trip, and falls by about 0.77 dB for every 10 MHz, and that run judged the ring up to 28 MHz high (doc/notes/top-step-frequency-warp.md). The applied code is 2 either way. The spread table (doc/spread-table.md, `make spread`) predicts the same applied codes from linear runs over the four corners and eleven single factors and crossings, and keeps a failing code on each side of the run with the trip moved 1.5 dB either way. It judges -20 log |S32| against the trip, though, while the detectors compare v(tx) with v(rx), which is 0.4 to 2.3 dB higher, so its runs at ss_cold and ss_hot are a code shorter than the top bench's. That is open in signoff/pending (spread_detector_ratio, doc/notes/spread-detector-ratio.md). The RF benches at the crossings are in doc/crossings.md (`make crossings`) and the calibration blocks' in doc/crossings-calibration.md. No bench stopped working and no row was missed there. The receive loss by element is in doc/loss-breakdown.md (`make breakdown`).
+Every one of the 16 mismatch samples at tt passed its tone check and applied code 3 with cal_done. Each code took two firings, as no decision was contested in these silent transients. At ss_hot code 3 passed by 30.3 mV at the latch inputs, the smallest margin of any decision, where the run of 0e12435 failed it: its v(tx)/v(rx) sits on the trip at 2.45 GHz and falls by about 0.77 dB for every 10 MHz, and that run judged the ring up to 28 MHz high (doc/notes/top-step-frequency-warp.md). The applied code is 2 either way. The spread table (doc/spread-table.md, `make spread`) predicts the same applied codes from linear runs over the four corners and eleven single factors and crossings, and keeps a failing code on each side of the run with the trip moved 1.5 dB either way. It judges -20 log |S32| against the trip, though, while the detectors compare v(tx) with v(rx), which is 0.4 to 2.3 dB higher, so its runs at ss_cold and ss_hot are a code shorter than the top bench's. That is open in signoff/pending (spread_detector_ratio, doc/notes/spread-detector-ratio.md). The RF benches at the crossings are in doc/crossings.md (`make crossings`) and the calibration blocks' in doc/crossings-calibration.md. No bench stopped working and no row was missed there. The receive loss by element is in doc/loss-breakdown.md (`make breakdown`).
 
-The two calibration rows that still miss come from one cause. The detectors are auto-zeroed at the detector and the preamp's offset is stored, but the offset of the second stage and of the StrongARM latch, after the storage capacitors, is left. It moves one trip sample by 2.1 dB at -3 dBm and lets 4 of 64 samples pass the tone check with no tone. Three attempts are recorded in doc/notes/cal-threshold-offset.md and doc/notes/cal-no-tone-offset.md. The third, a second offset storage ahead of the latch, fixed both rows' worst samples but made the second stage slow enough to move the nominal trip at ss_hot to -1.875 dB, so it was not kept. A noise estimate of the same chain (`make noise`, an estimate from .noise since ngspice has no periodic noise analysis) puts the trip's rms error at 2.25 dB at -3 dBm and 1.13 dB at 0 dBm at tt, and 2.63 and 1.32 dB at ss_hot, which the silent transients of the threshold and no-tone benches do not show. Its three sigma of 3.4 to 7.9 dB is far outside the 1.5 dB of cal_threshold, so the decisions are noise-limited as well. This is open in signoff/pending (calibration_decision_noise) with no fix yet (doc/notes/cal-decision-noise.md).
+The calibration's decisions are counted, because one firing of the comparator carries 0.88 to 2.01 dB rms of trip error at a -3 dBm tone over the four corners (`make noise`, doc/calibration-analog.md) and 1.03 to 2.32 dB over the crossings. The detector taps were doubled and float outside a calibration, a second stage of gain 10 to 12 follows the offset storage, and the storage opens only once the chain has settled, which brought cal_threshold to 30 of 30 and no_tone_cal_err to 64 of 64. cal_fsm then fires each code until one answer leads by 2 (cap 5) and the tone check until one leads by 5 (cap 31), which meets calibration_yield at its limit of 4 in 10,000 at the two hot, low-gain crossings. The counted tone check misses its two rows, because the offset after the storage (12.5 to 20.0 mV on the latch inputs) is drawn once a calibration and the step does not follow the detectors' gain (doc/notes/cal-tone-check-offset.md). A noise transient at tt with seeded sources at the detectors fitted 1.04 dB against the 1.06 dB that its sources carry of the estimate (doc/noise-transient.md, `make noise-transient`).
 
 A calibration tone at 2.455 GHz, the edge of its 5 MHz tolerance, gave the same decisions at tt as the 2.45 GHz tone: the tone check passed, codes 2 to 4 passed, and code 3 was applied with 26.02 dB (`TOP_TONE_HZ=2.455e9 signoff sim signoff/arbringswitch.toml top --corner tt --samples 0`, 2026-12-23, commit 7380cab). Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints. There is no feedback amplifier and no self-biased block in the IP (the bias is resistor-referenced and enabled from the logic), so no stability or start-up row applies.
 
@@ -136,22 +139,22 @@ Tests, which are the measurement tests (pytest), the directed Icarus test of cal
 make setup test
 ```
 
-`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit bcf738d on a clean clone (2026-12-24) took 24 minutes of wall time and 159.2 CPU-minutes of ngspice, and its run of commit 7ecb3ec (which changes only documentation over bcf738d) on a clean clone later the same day took 22.6 minutes and 139.0 CPU-minutes, with every figure of the results table the same to the last printed digit. Their CPU tables (each bench's ngspice processes, sampled):
+`bash .ci/run` is what CI runs. It installs the system packages, runs `make setup test`, and prints `signoff/pending` and the CPU time of each bench. On 8 cores its run of commit be354d2 on a clean clone (2026-12-24) took 31 minutes of wall time and 169.5 CPU-minutes of ngspice. The table gives each bench's ngspice processes, sampled, beside the run of commit 7ecb3ec (2026-12-24), before the calibration's decisions were counted:
 
-| Bench | ngspice runs | CPU-minutes, bcf738d | CPU-minutes, 7ecb3ec |
+| Bench | ngspice runs | CPU-minutes, be354d2 | CPU-minutes, 7ecb3ec |
 |---|---|---|---|
-| top (20 runs of two decks) | 40 | 101.0 | 85.7 |
-| threshold | 34 | 44.1 | 39.8 |
-| threshold_copy (the divider fault's copy) | 4 | 4.5 | 4.5 |
-| switching | 4 | 3.9 | 4.1 |
-| compression | 4 | 2.6 | 2.3 |
-| no_tone | 64 | 2.6 | 2.0 |
-| model | 12 | 0.5 | 0.5 |
+| top (20 runs of two decks) | 40 | 124.3 | 85.7 |
+| threshold | 34 | 32.2 | 39.8 |
+| threshold_copy (the divider fault's copy) | 4 | 4.9 | 4.5 |
+| switching | 4 | 3.5 | 4.1 |
+| compression | 4 | 2.3 | 2.3 |
+| no_tone | 64 | 1.8 | 2.0 |
+| model | 12 | 0.3 | 0.5 |
 | sparam_tx | 4 | 0.1 | 0.1 |
 | core_copy | 6 | 0.0 | 0.0 |
-| all | 172 | 159.2 | 139.0 |
+| all | 172 | 169.5 | 139.0 |
 
-The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench a few seconds of Icarus. The sum is about 6 percent over the 150 CPU-minutes that CI aims at in bcf738d's run and about 7 percent under it in 7ecb3ec's, with the same decks on machines of the same kind. What holds it up is the top bench's 20 calibration transients, 4.4 to 5.4 CPU-minutes each with eight at once, and the threshold bench's 34 transients of 1.1 to 1.5 CPU-minutes. Nearly the same decks summed to 135.9 CPU-minutes (top 84.2, threshold 38.6, 21 minutes of wall time) in a .ci/run of commit 55caa82 a few hours earlier, on the machine of an earlier session of the same kind, so machines differ by about a sixth here; 55caa82's decks differ from bcf738d's only in the top bench writing out its steps for arbmeas/top.py to check. At 159 CPU-minutes CI needs about 80 minutes of ngspice on 2 cores, or about 100 minutes of wall time on 8 cores four times slower, and its longest run stays far inside the top bench's 40-minute time-out. Before this the same rows took 380 CPU-minutes (commit 0e12435, 50 minutes on 8 cores). The cut comes from the top bench's solver options (xtrtol=7 and KLU), its 48 ps step with the tone pre-warped, route windows that follow the end of the calibration, and the threshold bench's 80 ps step, each of which moved no decision at tt against half its step in the step study (doc/step-convergence.md, `make step-convergence`). At ss_hot and ss_cold the threshold bench's nominal trip moves by one search decision (0.25 dB) between 80, 40 and 20 ps, which stays open in signoff/pending (threshold_step_spread). The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
+The flow bench adds about 3 CPU-minutes of OpenROAD, and the logic bench about 3 CPU-minutes of Icarus, most of it the yield mode's 150,000 calibrations. The sum is 13 percent over the 150 CPU-minutes that CI aims at, which stays open in signoff/pending (ci_cpu_budget). What holds it up is the top bench's 20 calibration transients, 5.4 to 7.5 CPU-minutes each with eight at once (ff_hot the longest). A counted calibration at tt fires 18 times where the earlier one fired 10, and lasts 6.5 us in place of 4.1 us, and the top bench's 48 ps carrier step runs at its maximum over nearly the whole transient, so its CPU follows the calibration's length. A 64 ps step and ngspice's device bypass were tried and not kept (doc/step-convergence.md). At 170 CPU-minutes CI needs about 85 minutes of ngspice on 2 cores, and its longest run (the top at ff_hot, 77 cycles) stays inside the top bench's 60-minute time-out on a machine four times slower. The threshold bench's 80 ps step and the top bench's solver options (xtrtol=7 and KLU), its 48 ps step with the tone pre-warped and route windows that follow the end of the calibration are kept from the step study, where half of each step moved no decision at tt (doc/step-convergence.md, `make step-convergence`, and its section on the retimed chain). At ss_hot and ss_cold the threshold bench's nominal trip moves by one search decision (0.25 dB) between 80 and 40 ps, which stays open in signoff/pending (threshold_step_spread). The eight bias cycles are all needed (doc/calibration-analog.md), and the saved nodes are only those that arbmeas/top.py reads.
 
 The receive-mode spread table, the RF benches at the crossings and the loss breakdown are make targets outside CI (`make spread`, `make crossings`, `make breakdown`). So are the records that are too long for CI:
 

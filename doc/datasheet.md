@@ -101,10 +101,10 @@ These model records were made on the earlier comparator and 48-unit taps, and ha
 
 ## Supply and current
 
-The IP runs from one supply of 1.8 V (1.62 to 1.98 V). While calibrating at tt it draws 60.1 uA, of which 48.6 uA is the analog blocks' mean supply current over the calibration transient and 11.5 uA is the logic's, from OpenSTA's report_power on its synthesized netlist with the activity of the same calibration (row cal_current and the calibration table below). Outside a calibration the bias is off and the analog blocks draw only leakage, which is not measured. The gate driver's charge per tx_en edge is not measured either.
+The IP runs from one supply of 1.8 V (1.62 to 1.98 V). While calibrating at tt it draws 78.3 uA, of which 62.1 uA is the analog blocks' mean supply current over the calibration transient and 16.2 uA is the logic's, from OpenSTA's report_power on its synthesized netlist with the activity of the same calibration (row cal_current and the calibration table below). Outside a calibration the bias is off and the analog blocks draw only leakage, which is not measured. The gate driver's charge per tx_en edge is not measured either.
 
 <!-- logic records: OpenSTA power and the routed logic -->
-The logic's part of the calibration current is read by OpenSTA's report_power from the synthesized netlist of cal_fsm, with the activity of the same calibration replayed in Icarus, at the tt Liberty and 1.8 V. That netlist has no clock tree and no wiring. The routed block from the stock OpenROAD flow, replayed with the same inputs and read with its parasitics, drew 37.9 uW (21.0 uA) at tt against 20.7 uW (11.5 uA) for the synthesized netlist on the same calibration, its six clkbuf_4 taking 10.4 uW (`bash flow/run.sh` and benches/top/power.tcl with the routed SPEF, 2026-12-23, circuits of commit 04f5648 with the flow's clock buffers limited to clkbuf_2 and clkbuf_4). The routed logic would therefore add about 9.5 uA to the cal_current row.
+The logic's part of the calibration current is read by OpenSTA's report_power from the synthesized netlist of cal_fsm, with the activity of the same calibration replayed in Icarus, at the tt Liberty and 1.8 V. That netlist has no clock tree and no wiring. The routed block from the stock OpenROAD flow, replayed with the same inputs and read with its parasitics, drew 37.9 uW (21.0 uA) at tt against 20.7 uW (11.5 uA) for the synthesized netlist on the same calibration, its six clkbuf_4 taking 10.4 uW (`bash flow/run.sh` and benches/top/power.tcl with the routed SPEF, 2026-12-23, circuits of commit 04f5648 with the flow's clock buffers limited to clkbuf_2 and clkbuf_4). The routed logic would therefore add about 9.5 uA to the cal_current row. That comparison was made on the logic before its decisions were counted, and has not been made again.
 <!-- end of logic records -->
 
 ## Results
@@ -124,41 +124,44 @@ Rows judged at fewer corners leave the other corners empty. signoff's own report
 <!-- results begin -->
 <!-- Written by `make datasheet-table` (python3 -m arbmeas.datasheet). Rerun it rather than editing. -->
 
-Run: `bash .ci/run` at commit 7ecb3ec on 2026-12-24, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
+Run: `bash .ci/run` at commit be354d2 on 2026-12-24, read from the signoff reports of signoff/arbringswitch.toml and signoff/sw_core.toml.
 
 | Row | Parameter | Limit | Unit | View | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tx_il | transmit insertion loss, TX to ANT in transmit mode, worst over 2.4 to 2.5 GHz | at most 2.5 | dB | extracted core | 1.809 | 1.913 | 1.993 | 1.909 | met |
-| rx_il | receive insertion loss, ANT to RX in receive mode, worst over 2.4 to 2.5 GHz, at the code that the on-chip calibration chose | at most 3 | dB | extracted core | 2.338 | 2.495 | 2.581 | 2.291 | met |
-| tx_iso | transmit-mode isolation, ANT to RX, worst over 2.4 to 2.5 GHz | at least 25 | dB | extracted core | 43.68 | 43.62 | 39.26 | 41.80 | met |
-| rx_iso | receive-mode isolation, ANT to TX, worst over 2.4 to 2.5 GHz, at the code that the on-chip calibration chose | at least 20 | dB | extracted core | 26.02 | 27.12 | 25.53 | 25.93 | met |
-| rx_iso_mismatch | receive-mode isolation after calibration, every fixed-seed mismatch sample | at least 20 | dB | extracted core | 26.03 to 26.06 (16 samples) |  |  |  | met |
-| rx_iso_untrimmed | receive-mode isolation at the reset code, before calibration; printed | no limit | dB | extracted core | 22.12 | 14.44 | 13.98 | 22.94 | printed (stretch) |
+| tx_il | transmit insertion loss, TX to ANT in transmit mode, worst over 2.4 to 2.5 GHz | at most 2.5 | dB | extracted core | 1.810 | 1.915 | 1.995 | 1.908 | met |
+| rx_il | receive insertion loss, ANT to RX in receive mode, worst over 2.4 to 2.5 GHz, at the code that the on-chip calibration chose | at most 3 | dB | extracted core | 2.235 | 2.340 | 2.393 | 2.211 | met |
+| tx_iso | transmit-mode isolation, ANT to RX, worst over 2.4 to 2.5 GHz | at least 25 | dB | extracted core | 43.71 | 43.63 | 39.28 | 41.83 | met |
+| rx_iso | receive-mode isolation, ANT to TX, worst over 2.4 to 2.5 GHz, at the code that the on-chip calibration chose | at least 20 | dB | extracted core | 26.28 | 27.53 | 25.90 | 26.08 | met |
+| rx_iso_mismatch | receive-mode isolation after calibration, every fixed-seed mismatch sample | at least 20 | dB | extracted core | 26.25 to 26.28 (16 samples) |  |  |  | met |
+| rx_iso_untrimmed | receive-mode isolation at the reset code, before calibration; printed | no limit | dB | extracted core | 22.41 | 14.83 | 14.25 | 23.04 | printed (stretch) |
 | tx_compression | TX to ANT gain compression at 2.45 GHz, 20 dBm input against a small level | at most 1 | dB | extracted core | 0.0041 | 0.0045 | 0.0063 | 0.0048 | met |
-| switch_time | control edge to the RF envelope of the path turned on within 1 dB of final, worst of both edges | at most 50 | ns | extracted core | 7.373 | 6.557 | 7.781 | 7.781 | met |
-| cal_current | supply current while calibrating, analog blocks from the transient plus the logic from its synthesized netlist (budget sum about 50 uA) | at most 100 | uA | extracted core | 60.00 |  |  |  | met |
-| cal_threshold | detector and comparator trip level (rx leakage against the tone at tx) from its nominal, untrimmed, every fixed-seed mismatch sample | at least -1.5, at most 1.5 | dB | schematic | -1.375 to 2.125 (30 samples) |  |  |  | missed |
-| function_typical | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.276 |  |  |  | met |
-| function | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.276 | -2.438 | -2.507 | -2.208 | met |
-| model_agreement | Verilog-A model against transistors, receive-mode isolation at 2.45 GHz, worst magnitude over the eight codes | at most 2 | dB | model | 0.5316 | 0.814 | 0.6633 | 0.2549 | met |
+| switch_time | control edge to the RF envelope of the path turned on within 1 dB of final, worst of both edges | at most 50 | ns | extracted core | 7.373 | 6.965 | 8.189 | 8.189 | met |
+| cal_current | supply current while calibrating, analog blocks from the transient plus the logic from its synthesized netlist (budget sum about 50 uA) | at most 100 | uA | extracted core | 78.26 |  |  |  | met |
+| cal_threshold | detector and comparator trip level (rx leakage against the tone at tx) from its nominal, untrimmed, every fixed-seed mismatch sample | at least -1.5, at most 1.5 | dB | schematic | -0.375 to 0.875 (30 samples) |  |  |  | met |
+| function_typical | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.182 |  |  |  | met |
+| function | whole IP calibrates, then routes TX to ANT and ANT to RX; the worse of the two gains | at least -3 | dB | extracted core | -2.182 | -2.289 | -2.324 | -2.131 | met |
+| model_agreement | Verilog-A model against transistors, receive-mode isolation at 2.45 GHz, worst magnitude over the eight codes | at most 2 | dB | model | 0.5662 | 0.8135 | 0.7331 | 0.2448 | met |
 | logic_failures | failed checks of the self-checking calibration bench | at most 0 |  | model | 0 |  |  |  | met |
 | logic_reset_unknowns | outputs unknown after reset | at most 0 |  | RTL and gate netlist | 0 |  |  |  | met |
 | flow_violations | routing and antenna violations of the routed logic | at most 0 |  | routed logic | 0 |  |  |  | met |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | 77.07 |  |  |  | met |
-| flow_hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | 0.2314 |  |  |  | met |
-| p1db_24dbm | TX to ANT gain compression at 2.45 GHz and 24 dBm input (an input P1dB of 24 dBm) | at most 1 | dB | extracted core | 0.0068 | 0.0076 | 0.0107 | 0.0081 | met (stretch) |
-| rx_iso_28db | receive-mode isolation after calibration at the typical corner | at least 28 | dB | extracted core | 26.02 |  |  |  | missed (stretch) |
-| cal_threshold_nominal | detector and comparator trip level from its nominal with mismatch off, at every corner | at least -1.5, at most 1.5 | dB | schematic | -0.125 | 0.125 | 0.625 to 0.875 | -0.125 | met |
-| no_tone_cal_err | tone-check decision with nothing at tx or rx, 1 for fail, which makes cal_fsm end in cal_err with the previous code kept | at least 1 |  | schematic | 16 of 16 at 1 | 14 of 16 at 1 | 15 of 16 at 1 | 15 of 16 at 1 | missed |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | 76.93 |  |  |  | met |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | routed logic | 0.2741 |  |  |  | met |
+| p1db_24dbm | TX to ANT gain compression at 2.45 GHz and 24 dBm input (an input P1dB of 24 dBm) | at most 1 | dB | extracted core | 0.0068 | 0.0075 | 0.0107 | 0.0081 | met (stretch) |
+| rx_iso_28db | receive-mode isolation after calibration at the typical corner | at least 28 | dB | extracted core | 26.28 |  |  |  | missed (stretch) |
+| cal_threshold_nominal | detector and comparator trip level from its nominal with mismatch off, at every corner | at least -1.5, at most 1.5 | dB | schematic | -0.125 | 0.375 | -0.125 | -0.125 | met |
+| no_tone_cal_err | tone-check decision with nothing at tx or rx, 1 for fail, which makes cal_fsm end in cal_err with the previous code kept | at least 1 |  | schematic | 16 of 16 at 1 | 16 of 16 at 1 | 16 of 16 at 1 | 16 of 16 at 1 | met |
+| calibration_yield | of 10,000 seeded calibrations under noise at a -3 dBm tone, those that apply a code under 20 dB of band-worst receive-mode isolation, at the worst corner or crossing (model of the ring, detectors and comparator in the logic bench, with each corner's own noise and offset) | at most 4 |  | RTL against a model of the analog | 4.000 |  |  |  | met |
+| tone_check_no_tone_pass | probability that the counted tone check passes with no tone, over the comparator offset, at the worst corner or crossing of the noise table | at most 0.0001 |  | closed form | 0.02381 |  |  |  | missed |
+| tone_check_tone_refused | probability that the counted tone check refuses a -3 dBm tone, over the comparator offset, at the worst corner or crossing of the noise table | at most 0.0001 |  | closed form | 0.009864 |  |  |  | missed |
 
 Calibration of the top bench at each corner (0 dBm tone at 2.45 GHz, nominal draw):
 
 | Corner | Tone check | Passing codes | Applied code | Outcome | Duration (us) | Analog current (uA) | Logic current (uA) | Isolation at the applied code (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | passed | 2 to 4 | 3 | cal_done | 4.10 | 48.54 | 11.47 | 26.02 |
-| ss_cold | passed | 1 to 3 | 2 | cal_done | 4.10 | 34.88 | 11.45 | 27.12 |
-| ss_hot | passed | 1 to 3 | 2 | cal_done | 4.10 | 37.10 | 11.45 | 25.53 |
-| ff_hot | passed | 4 to 6 | 5 | cal_done | 4.10 | 68.68 | 11.47 | 25.93 |
+| tt | passed | 2 to 4 | 3 | cal_done | 6.50 | 62.05 | 16.20 | 26.28 |
+| ss_cold | passed | 1 to 3 | 2 | cal_done | 5.90 | 45.07 | 16.24 | 27.53 |
+| ss_hot | passed | 1 to 3 | 2 | cal_done | 5.90 | 47.20 | 16.27 | 25.90 |
+| ff_hot | passed | 4 to 6 | 5 | cal_done | 7.70 | 86.24 | 16.16 | 26.08 |
 
 The drawn core's own configuration (signoff/sw_core.toml) is judged at tt, ss_hot, ff_cold and ended SIGNOFF PASS. DRC: pass (no violation). LVS: pass (223 devices and 9 ports match).
 
