@@ -174,15 +174,15 @@ The trip rows (cal_threshold and cal_threshold_nominal) give the trip's error in
 
 ## Plots
 
-The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-23 at commit c152e31, whose circuits and RF benches are those of the results run (7ecb3ec, which changes only documentation over bcf738d; the RF benches differ from c152e31 only in comments). The calibration trace comes from the top run at tt of the .ci/run of bcf738d, which printed the same figures as the results run. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
+The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 2026-12-24 at commit 3e55326, whose circuits and benches are those of the results run (be354d2; 3e55326 changes only documentation, the pending list and the datasheet generator's names of views). The calibration trace comes from the top run at tt of the .ci/run of be354d2. `make datasheet` also writes Touchstone files of both modes into build/datasheet/ (arbringswitch_tx_CORNER.s3p, and arbringswitch_rx_CORNER_codeN.s3p for each of the eight codes, ports 1 ant, 2 tx and 3 rx).
 
 ![Transmit mode](img/sparam_tx.png)
 
-*Transmit mode at the four corners: loss from tx to ant, isolation from ant to rx, and return loss at ant and tx. Dashed lines are the limits. Run: `signoff sim signoff/arbringswitch.toml sparam_tx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit c152e31.*
+*Transmit mode at the four corners: loss from tx to ant, isolation from ant to rx, and return loss at ant and tx. Dashed lines are the limits. Run: `signoff sim signoff/arbringswitch.toml sparam_tx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-24, commit 3e55326.*
 
 ![Receive mode at the applied code](img/sparam_rx.png)
 
-*Receive mode at the four corners, each at the code that its calibration applies (3, 2, 2 and 5): isolation from ant to tx, loss from ant to rx, and return loss at ant and rx. The codes are predicted from the same run at the 24.08 dB trip and are those that the top bench applied in the results run. Run: `signoff sim signoff/arbringswitch.toml sparam_rx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit c152e31.*
+*Receive mode at the four corners, each at the code that its calibration applies (3, 2, 2 and 5): isolation from ant to tx, loss from ant to rx, and return loss at ant and rx. The codes are predicted from the same run at the 24.08 dB trip and are those that the top bench applied in the results run. Run: `signoff sim signoff/arbringswitch.toml sparam_rx --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-24, commit 3e55326.*
 
 ![Isolation against code](img/isolation_code.png)
 
@@ -190,7 +190,7 @@ The plots below were made by `make datasheet TOP_RUN=<the top run at tt>` on 202
 
 ![Compression](img/compression.png)
 
-*Transmit gain from tx to ant at 2.45 GHz at tt against the PA's available power, from 0 to 28 dBm, and its compression against the 0 dBm level. The gain falls by 4.1 mdB at 20 dBm and by 11.5 mdB at 28 dBm. Run: `make compression-sweep` (`signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=0,2,...,28`, one run a level) inside `make datasheet`, 2026-12-23, commit c152e31.*
+*Transmit gain from tx to ant at 2.45 GHz at tt against the PA's available power, from 0 to 28 dBm, and its compression against the 0 dBm level. The gain falls by 4.1 mdB at 20 dBm and by 11.5 mdB at 28 dBm. Run: `make compression-sweep` (`signoff sim benches/datasheet.toml compression_level --corner tt --at pa_dbm=0,2,...,28`, one run a level) inside `make datasheet`, 2026-12-24, commit 3e55326.*
 
 <!-- model records: P1dB and isolation against frequency -->
 Neither view reaches its 1 dB compression point below the 24 dBm stretch row. The transistors with the extracted core compress by 0.32 to 0.38 dB at 48 dBm and have no P1dB up to there, while the Verilog-A model reaches it at 35.6 to 39.1 dBm, because its current limit is fitted with the gate held at vdd and at RF the gate follows the drain through its 7 kohm resistor ([model-compression-held-gate](notes/model-compression-held-gate.md)). Breakdown is in neither view, and at 30 dBm ant already swings about 10 V, so levels above the 24 dBm row are not a rating. From 2.3 to 2.6 GHz the model's receive-mode isolation lies within 1.27 dB of the transistors' at every code and corner. Run: `make model-records` on 2026-12-23 at commit 1ab271f ([model records](model_records.md)).
@@ -198,8 +198,8 @@ Neither view reaches its 1 dB compression point below the 24 dBm stretch row. Th
 
 ![Switching](img/switching.png)
 
-*RF envelope after each tx_en edge at the four corners with 0 dBm tones, on the extracted core: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band lies within 1 dB of the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-23, commit c152e31.*
+*RF envelope after each tx_en edge at the four corners with 0 dBm tones, on the extracted core: ant after the edge into transmit mode and rx after the edge into receive mode. The grey band lies within 1 dB of the final level, and each triangle marks the time after which the envelope stays within it. Run: `signoff sim signoff/arbringswitch.toml switching --corner tt,ss_cold,ss_hot,ff_hot` inside `make datasheet`, 2026-12-24, commit 3e55326.*
 
 ![Calibration](img/calibration.png)
 
-*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it, on the extracted core with cal_fsm in d_cosim. Codes 2 to 4 pass and code 3 is applied with cal_done, 4.10 us after bias_en. Run: the top bench at tt with the nominal draw, in the `signoff run signoff/arbringswitch.toml` of `bash .ci/run`, 2026-12-24, commit bcf738d.*
+*A calibration at tt with the 0 dBm tone: trim code against time with each comparator firing (green passes, red fails, grey an auto-zero only), and the logic signals below it, on the extracted core with cal_fsm in d_cosim. After the tone check's five firings, each code is fired twice, codes 2 to 4 pass, code 5 fails, codes 6 and 7 are not fired, and code 3 is applied with cal_done 6.50 us after bias_en. Code 6 is set while the last firing at code 5 is read, as the next code would be. Run: the top bench at tt with the nominal draw, in the `signoff run signoff/arbringswitch.toml` of `bash .ci/run`, 2026-12-24, commit be354d2.*
