@@ -89,12 +89,9 @@ module tb_calibration;
     localparam real TRIP_DB = 24.08;
     localparam real LIMIT_DB = 20.0;
     localparam real YIELD_TONE_DBM = -3.0;
-    real trip_error_db = 0.0;
-    real offset_db = 0.0;
-    real check_ratio = 0.0;
-    bit  trip_error_given;
-    bit  offset_given;
-    bit  check_ratio_given;
+    real trip_error_db;
+    real offset_db;
+    real check_ratio;
     int yield_cases = 10_000;
     localparam int MAX_CORNERS = 32;
     string corner_name [MAX_CORNERS];
@@ -557,9 +554,9 @@ module tb_calibration;
         tone_dbm = YIELD_TONE_DBM;
         tone_on = 1'b1;
         reference_at_trip_mv = $pow(10.0, -YIELD_TONE_DBM / 10.0);
-        check_mv = check_ratio_given ? check_ratio : corner_check_ratio[index];
-        offset_mv = (offset_given ? offset_db : corner_offset_db[index]) * slope * gauss();
-        draw_noise((trip_error_given ? trip_error_db : corner_trip_error_db[index]) * slope);
+        check_mv = corner_check_ratio[index];
+        offset_mv = corner_offset_db[index] * slope * gauss();
+        draw_noise(corner_trip_error_db[index] * slope);
     endtask
 
     task automatic describe();
@@ -876,15 +873,20 @@ module tb_calibration;
         check_lead = dut.CHECK_LEAD;
         check_cap = dut.CHECK_CAP;
         if ($value$plusargs("yield_cases=%d", yield_cases)) ;
-        trip_error_given = $value$plusargs("trip_error_db=%f", trip_error_db);
-        offset_given = $value$plusargs("offset_db=%f", offset_db);
-        check_ratio_given = $value$plusargs("check_ratio=%f", check_ratio);
         if (!$value$plusargs("ring_table=%s", table_path))
             table_path = "benches/logic/ring_table.txt";
         if (!$value$plusargs("noise_table=%s", noise_table_path))
             noise_table_path = "benches/logic/noise_table.txt";
         read_table(table_path);
         read_noise_table(noise_table_path);
+        for (int index = 0; index < corners; index++) begin
+            if ($value$plusargs("trip_error_db=%f", trip_error_db))
+                corner_trip_error_db[index] = trip_error_db;
+            if ($value$plusargs("offset_db=%f", offset_db))
+                corner_offset_db[index] = offset_db;
+            if ($value$plusargs("check_ratio=%f", check_ratio))
+                corner_check_ratio[index] = check_ratio;
+        end
         planned = model_cases + no_tone_cases + 512 + abort_cases + restart_cases + reset_cases
                   + refusal_cases + corners * yield_cases;
         $display("seed %h, %0d cases planned", random_state, planned);
@@ -893,10 +895,8 @@ module tb_calibration;
         $display("yield inputs at %.0f dBm, %0d calibrations a corner", YIELD_TONE_DBM, yield_cases);
         for (int index = 0; index < corners; index++)
             $display("yield inputs %s: %.3f dB a firing, %.3f dB of offset sigma, check step %.3f of the reference swing",
-                     corner_name[index],
-                     trip_error_given ? trip_error_db : corner_trip_error_db[index],
-                     offset_given ? offset_db : corner_offset_db[index],
-                     check_ratio_given ? check_ratio : corner_check_ratio[index]);
+                     corner_name[index], corner_trip_error_db[index], corner_offset_db[index],
+                     corner_check_ratio[index]);
 
         // power-up reset with every input driven
         #130;
