@@ -391,3 +391,8 @@ are not listed here.
        bench fails on the co-simulator's warning.
      - tests/test_cosim_path.py, and a top run from /work/CapsCheckout/ArbRingSwitch at commit
        8d3e36b that applied code 3 as from the usual path (doc/step-convergence.md).
+   * - P1
+     - On transistors the pair comparison favours the upper middle code when both leak nearly alike.
+     - moderate
+     - Documents narrowed; every committed even run keeps both middle codes above 21 dB.
+     - benches/logic/ring_table.txt; no CI bench votes on transistors.

@@ -2,7 +2,7 @@
 
 arbringswitch is a transmit/receive SPDT switch for the antenna port of a 2.4 GHz radio in SKY130, built at transistor level. Its main figure is the input 1-dB compression point from the PA to the antenna, which must be at least 20 dBm. We get it with an asymmetrical passive ring: while transmitting, every shunt nfet_01v8 is on, so no off device ever sees the transmit swing and compression comes only from on-resistance. While receiving, the same devices are off, a tank coil resonates each one's off capacitance, and the quarter-wave and three-quarter-wave paths from the antenna to the PA port cancel. The ring follows Chen et al., "A 90-GHz Asymmetrical Single-Pole Double-Throw Switch with >19.5-dBm 1-dB Compression Point in Transmission Mode Using 55-nm Bulk CMOS Technology", Section III, scaled to 2.4 GHz with lumped sections.
 
-The cancellation moves with process and temperature, so the four tanks share a 3-bit MIM trim code. An on-chip calibration sets it: an envelope detector pair compares the leakage at the receive port with a fixed fraction of a tone at the PA port, a clocked comparator decides once per code, and `cal_fsm` keeps the centre of the longest run of passing codes. When that run has an even length, its two middle codes are compared directly and the one that leaks less is kept. Before the sweep, one decision with the sense tap grounded and a small offset toward fail checks that a tone is present.
+The cancellation moves with process and temperature, so the four tanks share a 3-bit MIM trim code. An on-chip calibration sets it: an envelope detector pair compares the leakage at the receive port with a fixed fraction of a tone at the PA port, a clocked comparator decides once per code, and `cal_fsm` keeps the centre of the longest run of passing codes. When that run has an even length, its two middle codes are compared directly and the one that leaks less is kept, unless the two are close, where the comparison favours the upper code. Before the sweep, one decision with the sense tap grounded and a small offset toward fail checks that a tone is present.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ S1 to S5 are lumped C-L-C quarter-wave sections of cap_mim_m3_1 and a coil of Q 
 | trim[2:0] | out | code applied to the four trim banks |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V), ground and substrate |
 
-A calibration takes at most 5.0 us at 10 MHz from bias_en to cal_done: eight cycles of bias start-up, six for the tone check, three a code (two to settle, one decision) with two to read the last one, and ten more for the decision and the pair comparison of an even run. An odd run ends after 4.1 us. The start synchroniser adds 0.2 to 0.3 us ahead of bias_en, so the longest calibration ends 5.3 us after cal_start.
+Without noise, a calibration at 10 MHz takes 65 cycles (6.5 us) from bias_en to cal_done at tt, 77 cycles for an odd run that takes every code, 94 (9.4 us) for an even run that takes every code, and 26 for a calibration refused by the tone check (cal_fsm's directed cases in tests/logic/tb_cal_fsm.sv, run by `make logic-test` in the .ci/run of commit be354d2). Under the comparator's noise at a -3 dBm tone, the longest of 10,000 seeded calibrations at any corner or crossing took 220 cycles, or 22 us (the calibration bench of commit 49e2bfd, 2026-12-24, doc/calibration-decisions.md). The start synchroniser adds 0.2 to 0.3 us ahead of bias_en. The datasheet's Calibration section gives the cycles of each phase.
 
 ## Results
 

@@ -59,7 +59,7 @@ The receive path is detuned while a calibration sweeps the codes, so no signal s
 
 ## Calibration
 
-A calibration starts on a rising edge of cal_start with tx_en low, a running clk and the tone at tx. The bias is turned on, the comparator is auto-zeroed once with the bias settled, and a tone check with the sense tap grounded confirms that a tone is present. The codes are then applied in turn from 0. A decision passes when the leakage at rx lies below the trip, which is a TX-to-RX rejection of 24.08 dB set by a ratio of MIM capacitors (96 to 6). The centre of the longest run of passing codes is applied, the lowest run on a tie. For a run of even length the two middle codes are compared directly (the comparator is auto-zeroed with the taps live at the lower one and decides at the upper one) and the code that leaks less is kept. The sweep stops once the codes above cannot make a longer run.
+A calibration starts on a rising edge of cal_start with tx_en low, a running clk and the tone at tx. The bias is turned on, the comparator is auto-zeroed once with the bias settled, and a tone check with the sense tap grounded confirms that a tone is present. The codes are then applied in turn from 0. A decision passes when the leakage at rx lies below the trip, which is a TX-to-RX rejection of 24.08 dB set by a ratio of MIM capacitors (96 to 6). The centre of the longest run of passing codes is applied, the lowest run on a tie. For a run of even length the two middle codes are compared directly (the comparator is auto-zeroed with the taps live at the lower one and decides at the upper one) and the code that leaks less is kept, unless the two are close, where the comparison favours the upper code. The sweep stops once the codes above cannot make a longer run.
 
 Every decision is counted, because one firing of the comparator carries 0.9 to 2.3 dB rms of noise at a -3 dBm tone. The comparator fires once every three cycles until one answer leads the other by a set count, or a cap is reached, and a cap without a lead counts as fail.
 
@@ -82,7 +82,7 @@ At 10 MHz and without noise a calibration takes 65 cycles (6.5 us) from bias_en 
 
 | Case | Outcome | trim[2:0] afterwards |
 |---|---|---|
-| some codes pass and some fail | cal_done | centre of the run, or the better middle code of an even run |
+| some codes pass and some fail | cal_done | centre of the run, or a middle code of an even run chosen by the pair comparison |
 | cal_start with tx_en high | cal_err, no sweep | unchanged |
 | tx_en rises during a calibration | cal_err | the code held before the calibration |
 | tone check fails (no tone) | cal_err | unchanged |
